@@ -1,0 +1,353 @@
+..
+   ===========================================================================
+   design_review.rst  Design review findings and their tests
+   ===========================================================================
+
+=============
+Design review
+=============
+
+1 Review of the plan
+====================
+
+The plan (Jiload architecture) was reviewed before any design work in three
+independent passes. Each pass had no part in the plan, was given only the
+requirements and the plan, and hunted one kind of failure across the whole
+design (ordinary operation, then limits, errors and mode changes, then the
+budgets) with short probes of OpenSTA 3.1.0, ngspice 45 and the kit's files.
+The plan was fixed for every finding, and DR-2 and DR-11 were confirmed again
+by a separate probe.
+
+2 Findings of the first review
+==============================
+
+Table 1 lists the twelve findings with the figures of the review probes
+(Design review of the architecture, DR-1 to DR-12). Severity is high where a
+finding would ship a wrong figure or model, medium where it would stall a
+step, and low where it would only cost time. A test marked as not yet written
+belongs to the part named in parentheses, which a later issue builds.
+
+.. list-table:: Table 1. Findings of the first review
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1 Wire figures are not in ``report_dcalc``
+     - a21oi_1 drives an a21oi_1 A1 pin and ``report_dcalc`` prints nothing
+       for the wire edge. At ``-digits 6`` in ns a 45 fs met1 branch delay
+       rounds to 1 fs, which takes up to 2.5% of the 3% band.
+     - high
+     - Wire delay and sink slew are read from the timing graph after
+       ``set_cmd_units -time fs``. A figure that cannot be read is an error.
+     - Not yet written (delay calculator). Parity test on a net whose wire
+       delay is below 0.1 ps, and a test that a missing figure fails.
+   * - DR-2 An OpenSTA session keeps the first wire_load group
+     - After ``set_wire_load_model -name Small``, naming a second group left
+       ``report_net`` at 0.6885 fF of wire instead of 3.1 fF.
+     - high
+     - One OpenSTA process per wire_load group.
+     - Not yet written (OpenSTA runs). Parity run with one process per group,
+       and a test that two groups give different wire capacitance.
+   * - DR-3 OpenSTA's wire delay and driver slew are not plain Elmore and
+       table slew
+     - buf_8 drives one buf_8 over 23.27 um at 0.0745 kohm/um. OpenSTA gives
+       a wire delay of 12.206 ps against 13.294 ps by Elmore (8.2%) and a
+       driver-waveform slew of 29.489 ps against a table slew of 27.968 ps at
+       Ceff (5.4%).
+     - medium
+     - Wire delay and sink slew are the single-pole response to the fitted
+       driver waveform, and the driver-waveform slew is carried, as in
+       dmp_ceff_elmore.
+     - Not yet written (delay calculator). Parity test on li1 nets, where the
+       wire pole is largest.
+   * - DR-4 The driver pin's capacitance was missing from the pi model
+     - ebufn_2 Z carries 2.754 fF. OpenSTA gives C2 = 2.754 fF and
+       Ceff = 4.81 fF where the plan gave 2.22 fF, and the delays came out
+       22% and 12.5% low.
+     - medium
+     - The driver pin capacitance sits at the near node, and the method is
+       chosen by value at OpenSTA's 10\ :sup:`-3` thresholds.
+     - Not yet written (delay calculator). Parity test on ebufn_2 at one
+       point on each side of each threshold.
+   * - DR-5 The bench and the path decks used side states that the tables
+       do not hold
+     - fa_1 A to SUM rising is 123.7 ps at B = CIN = 0 (the planned bench
+       state) and 144.8 ps at B = CIN = 1 (the slowest), 17% apart. a21oi_1
+       B1 rising differs by 46% between states.
+     - high
+     - The characteriser records the winning state of each edge in
+       ``build/lib/states.json``. The bench and the rewritten path decks set
+       side inputs to it, and an arc whose edges win in different states
+       runs one chain per edge.
+     - ``tests/test_characterize.py`` (the slowest state is picked from
+       unequal values in both orders). The fa_1 test and the hand check of a
+       rewritten path deck are not yet written (characteriser, timed paths),
+       because fa_1 and the timed paths come later.
+   * - DR-6 Grid refinement tested only single-axis midpoints
+     - A nand2_1 cell_rise grid cell (slew 0.651 to 1.5 ns, load 9.1 to
+       24.0 fF) had its four edge midpoints within 2.5% and its centre 4.7%
+       off (511.5 ps against 487.6 ps). 55 grid cells over the eight cells
+       behaved alike.
+     - medium
+     - Every grid cell is tested at its centre against half the bound, and
+       the point goes on the axis with the larger single-axis midpoint error.
+     - ``tests/test_refine.py`` (a table whose centre error exceeds its edge
+       errors, just past and just inside half the bound).
+   * - DR-7 The unseen sample did not fit the CI sample or the data
+     - One unseen net per class at fanouts 5, 7 and 12 needs 54 nets where CI
+       ran 36, and fanouts up to 4 had none. A table ending at 6 made 12 both
+       a claim-setting and an unseen fanout. numpy raises on percentiles of an
+       empty set.
+     - high
+     - Fanouts are chosen by a fixed rule after the table is built, every
+       band has unseen nets, CI runs every unseen net (about 72), and
+       percentiles need at least five placed nets.
+     - Not yet written (early-estimate study). Test of the rule on tables
+       ending at 5, 6 and 8, and a test that a fanout with four nets is
+       listed, not computed.
+   * - DR-8 The flip-flop chain lost half its clock edges on each run
+     - dfxtp_1 at fanout 2 on met2 with D toggling. Four clock rises give two
+       Q rises, the next run has two clock rises and one Q rise, and from the
+       third run tpHL is never measured, so the twelve-run limit ends with no
+       mean.
+     - medium
+     - The clock is a fixed train of two periods whose edges take the shape
+       of the shifted Q edge, and D is retimed to it.
+     - Not yet written (chain emulation). Chain run on dfxtp_1, which must
+       report both edges and settle.
+   * - DR-9 The swapped-index fault could not fail
+     - Planted in the wires writer, the swap reaches ``wireload.json``, the
+       Liberty and the bench alike. OpenSTA clamps the fanout-12 length to
+       zero and the round trip compares zero with zero.
+     - high
+     - The fault is planted in the Liberty's wire_load writer, and the round
+       trip, bench and study take every length from ``wireload.json``.
+     - Not yet written (Liberty wire_load writer). The ``[[fault]]`` entry,
+       which must turn the round trip's highest-fanout item from pass to
+       fail.
+   * - DR-10 Setup and hold bisection assumed its bracket
+     - The kit's dfxtp_1 hold of D falling changes sign across its grid
+       (7 of 9 points negative). A positive-only bracket holds no root, and
+       twenty steps return the bracket end as the result.
+     - high
+     - The criterion is evaluated at both ends first, and a bracket that does
+       not straddle it is an error naming the point.
+     - Not yet written (characteriser constraints). Tests for a negative
+       hold, a root outside the bracket (must fail) and a root just inside
+       it.
+   * - DR-11 The sizing study could not start and its minimum lay past the
+       sweep
+     - With Wn = 0.6 um a ratio of 0.5 asks for a 0.30 um pfet, below the
+       0.42 um bin, and ngspice stops. With only 10 fF on the output the mean
+       delay fell over the whole sweep (46.7 ps at 4, 45.6 ps at 6), so the
+       minimiser stopped at its bound and the check passed.
+     - high
+     - Wn = 2 um and a chain of three identical inverters with 10 fF on the
+       measured output. A best point at a sweep end, or a minimiser at a
+       bound, is an unmet figure.
+     - Not yet written (sizing study). The sizing run, and a test that a
+       minimum at the bound fails.
+   * - DR-12 The characterisation budget was low by 70%
+     - The tables, refinement, centre checks and 42 constraint bisections
+       come to about 11,000 transients, not 6,500 (about 15 min on two
+       cores). A warm read of the cached kit Liberty takes 2.2 s, not under
+       one.
+     - low
+     - The budget table totals about 35 min on two cores, inside the 60 min
+       CI limit. No design change.
+     - Wall time of the CI run, given in the closing note of each issue.
+
+3 Second review
+===============
+
+A second review of the plan raised four cases by reading it, and nothing was
+simulated in that review. The project ran a short probe for each case that one
+could show, and read the plan for the cases whose parts are not built.
+Table 2 gives the outcome of each case (fixed, already handled, not built yet,
+still open or wrong) and the rule that goes into the description of the part
+that carries it.
+
+.. list-table:: Table 2. Cases of the second review
+   :header-rows: 1
+   :widths: 16 12 32 10 30
+
+   * - Case
+     - Where in the plan
+     - What the project ran or read
+     - Outcome
+     - Rule
+   * - 1 One side state per output edge cannot serve both senses of a
+       non-unate arc
+     - Jiload architecture, sections 8 and 10
+     - The side-state probe (Table 3). SUM rising took 207.2 ps for A rising
+       and 633.2 ps for A falling, a factor of 3.06. mux2_1 X rising took
+       170.2 ps for S rising and 253.9 ps for S falling (1.49). A
+       ``report_dcalc`` run of OpenSTA 3.1.0 on a probe library with one
+       non_unate arc gave A rising and A falling the same cell_rise value.
+     - fixed
+     - Each non-unate arc is characterised and written as a positive_unate
+       and a negative_unate timing group, each holding the slowest side state
+       of its own sense. ``states.json`` is keyed by input edge and output
+       edge, and the bench and the path decks look states up by that pair.
+       The characteriser does this, and tests/test_characterize.py checks
+       the split on mux2_1 S to X without simulation. mux2_1 and fa_1 are
+       characterised by a later issue, which runs the rule on them first.
+   * - 2 The input slew of the estimate that is compared with the chain is
+       undefined
+     - Jiload architecture, section 9 with section 1 (steps 6 and 7)
+     - Read sections 1, 6 and 9. The chain's first ramp takes Jiload's sink
+       slew for the same stage, which depends on the stage's own input slew,
+       and neither the dcalc step nor the study names the slew that the
+       estimate and the OpenSTA run take. The case holds as written.
+     - not built yet
+     - The estimate's input slew is the fixed point of Jiload's own sink slew
+       for the stage, found edge by edge (both edges together for an
+       inverting arc). The chain's first ramp, the reported estimate and the
+       OpenSTA run all take that slew.
+   * - 3 No check compares the written wire_load resistance with its source
+     - Jiload architecture, section 12 with section 5
+     - Read sections 5, 6 and 12. The round trip compares only wire
+       capacitance, and the parity check reads the same file in both tools.
+       OpenSTA 3.1.0 on a probe group written twice with resistances 1,000
+       times apart gave 0.0100 pF of wire in ``report_net`` both times and an
+       Rpi of 10 and 10,000 kohm in ``report_dcalc``. The case holds as
+       written.
+     - not built yet
+     - The round trip also compares resistance. For every group and every
+       fanout of the sample, the Rpi of OpenSTA (one process per group) and
+       of Jiload is compared with the Rpi computed from the per-unit R and C
+       and the length in ``wireload.json``.
+   * - 4 A fanout band can be claimed with no unseen net in it
+     - Jiload architecture, section 9
+     - A probe of the rule as written. On the table 1, 2, 3, 4, 6, 8 the
+       unseen fanouts are 3 (lower half) and 15 (past the end), and the upper
+       half has none. The rule also leaves open which half holds the middle
+       entry of an odd table, and on 1 to 5 the lower half is empty when it
+       goes up.
+     - not built yet
+     - Every band of a claimed class holds at least one unseen fanout, and
+       the middle entry of an odd table belongs to the lower half. Where a
+       band has no odd entry of the table, an odd fanout inside it that the
+       table lacks is reserved with its interpolated length, and CI fails
+       when a claimed class has a band with no unseen net.
+
+3.1 Side-state probe
+--------------------
+
+The side-state probe extracted fa_1 and mux2_1 with Magic 8.3 (``ext2spice
+lvs``, ``cthresh 0``) and ran each state once in ngspice 45 with the tt fet
+models at 1.80 V and 25 C. The input was a straight ramp of 100 ps from 20 to
+80%, the output carried 5 fF, and delays were taken at 50%. Table 3 gives the
+delay and the 20 to 80% output slew of every state of fa_1 A to SUM and of
+mux2_1 S to X.
+
+.. list-table:: Table 3. Side-state probe at 100 ps and 5 fF
+   :header-rows: 1
+   :widths: 10 16 10 10 12 12 12
+
+   * - Cell
+     - Side inputs
+     - Input edge
+     - Output edge
+     - Sense
+     - Delay (ps)
+     - Slew (ps)
+   * - fa_1
+     - B = 1, CIN = 1
+     - A rise
+     - SUM rise
+     - positive
+     - 207.2
+     - 80.9
+   * - fa_1
+     - B = 0, CIN = 0
+     - A rise
+     - SUM rise
+     - positive
+     - 174.6
+     - 75.3
+   * - fa_1
+     - B = 1, CIN = 0
+     - A fall
+     - SUM rise
+     - negative
+     - 625.9
+     - 77.5
+   * - fa_1
+     - B = 0, CIN = 1
+     - A fall
+     - SUM rise
+     - negative
+     - 633.2
+     - 80.8
+   * - fa_1
+     - B = 1, CIN = 0
+     - A rise
+     - SUM fall
+     - negative
+     - 401.9
+     - 76.3
+   * - fa_1
+     - B = 0, CIN = 1
+     - A rise
+     - SUM fall
+     - negative
+     - 434.2
+     - 71.3
+   * - fa_1
+     - B = 1, CIN = 1
+     - A fall
+     - SUM fall
+     - positive
+     - 389.9
+     - 73.5
+   * - fa_1
+     - B = 0, CIN = 0
+     - A fall
+     - SUM fall
+     - positive
+     - 532.6
+     - 96.4
+   * - mux2_1
+     - A0 = 0, A1 = 1
+     - S rise
+     - X rise
+     - positive
+     - 170.2
+     - 73.6
+   * - mux2_1
+     - A0 = 1, A1 = 0
+     - S fall
+     - X rise
+     - negative
+     - 253.9
+     - 73.7
+   * - mux2_1
+     - A0 = 1, A1 = 0
+     - S rise
+     - X fall
+     - negative
+     - 350.4
+     - 70.9
+   * - mux2_1
+     - A0 = 0, A1 = 1
+     - S fall
+     - X fall
+     - positive
+     - 356.7
+     - 70.8
+
+B = CIN = 0 gives a rising SUM for A rising, as B = CIN = 1 does, because SUM
+follows A whenever B equals CIN. The slowest SUM rise over every state comes
+from A falling (633.2 ps at B = 0 and CIN = 1), so a table that keeps the
+slowest state per output edge would hold the negative sense and overstate an
+A-rising path by the same factor of 3.06. For SUM falling the positive sense
+is slowest (532.6 ps against 434.2 ps). OpenSTA builds both input edges of a
+non_unate group from the one cell_rise and cell_fall pair, so no choice of
+state per output edge can serve both senses. The kit's own Liberty writes
+fa_1 A to SUM and mux2_1 S to X as separate positive_unate and negative_unate
+groups.

@@ -1,0 +1,95 @@
+# ---------------------------------------------------------------------------
+# deck.py  Cell testbench decks from the extracted netlists
+# ---------------------------------------------------------------------------
+
+import re
+from importlib import resources
+from pathlib import Path
+from string import Template
+
+# Liberty thresholds of the written library, as fractions of vdd
+THRESHOLDS = {"delay_in": 0.5, "delay_out": 0.5, "slew_low": 0.2, "slew_high": 0.8,
+              "slew_derate": 1.0}
+
+# input ramps start after the operating point has settled
+START = 50e-12
+
+SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def subckt_ports(netlist, cell):
+    text = Path(netlist).read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise DeckError(f"{netlist} holds no .subckt {cell}")
+
+
+def node(pin):
+    return "n_" + pin.lower()
+
+
+def source(pin):
+    return "v_" + pin.lower()
+
+
+def level_parameters(pin):
+    return f"{pin.lower()}_from", f"{pin.lower()}_to"
+
+
+def load_parameter(pin):
+    return "cload_" + pin.lower()
+
+
+def number(value):
+    return f"{float(value):.15g}"
+
+
+def source_alter(pin, start_level, end_level, ramp):
+    """alter command that gives an input its ramp from start_level to end_level."""
+    points = [0.0, start_level, START, start_level, START + ramp, end_level]
+    return f"alter @{source(pin)}[pwl] = [ {' '.join(number(value) for value in points)} ]"
+
+
+def load_alter(pin, value):
+    return f"alter c_{pin.lower()} = {number(value)}"
+
+
+def ramp_time(slew):
+    """Full 0 to 100% time of a straight ramp whose threshold-to-threshold time is slew."""
+    return slew / (THRESHOLDS["slew_high"] - THRESHOLDS["slew_low"]) / THRESHOLDS["slew_derate"]
+
+
+def render(cell, netlist, models, corner, inputs, outputs):
+    ports = subckt_ports(netlist, cell)
+    known = set(inputs) | set(outputs) | set(SUPPLY_NODES)
+    stray = [port for port in ports if port not in known]
+    if stray:
+        raise DeckError(f"{cell} has ports {', '.join(stray)} that are neither pins nor supplies")
+    missing = [pin for pin in list(inputs) + list(outputs) if pin not in ports]
+    if missing:
+        raise DeckError(f"{cell} netlist lacks pins {', '.join(missing)}")
+
+    parameters, sources, loads = [], [], []
+    for pin in inputs:
+        low, high = level_parameters(pin)
+        parameters.append(f".param {low}=0 {high}=0")
+        sources.append(f"{source(pin)} {node(pin)} 0 "
+                       f"pwl(0 {{{low}}} {{t0}} {{{low}}} {{t0+ramp}} {{{high}}})")
+    for pin in outputs:
+        parameters.append(f".param {load_parameter(pin)}=1e-15")
+        loads.append(f"c_{pin.lower()} {node(pin)} 0 {{{load_parameter(pin)}}}")
+    nodes = [SUPPLY_NODES.get(port) or node(port) for port in ports]
+
+    template = Template(resources.files("jiload.spice").joinpath("decks/cell.sp").read_text())
+    return template.substitute(
+        cell=cell, models=Path(models).resolve(), netlist=Path(netlist).resolve(),
+        temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", t0=f"{START:g}", ramp="100e-12",
+        parameters="\n".join(parameters), sources="\n".join(sources),
+        nodes=" ".join(nodes), loads="\n".join(loads))

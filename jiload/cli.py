@@ -1,0 +1,45 @@
+# ---------------------------------------------------------------------------
+# cli.py  The jiload command and its subcommands
+# ---------------------------------------------------------------------------
+
+import argparse
+import importlib
+import sys
+
+# subcommand    module that serves it           help
+COMMANDS = {
+    "cells":    ("jiload.extract.cells",        "extract the cells from their layouts with Magic"),
+    "models":   ("jiload.spice.models",         "write the short device-model include of a corner"),
+    "lib":      ("jiload.characterize.run",     "characterise the cells and write the Liberty"),
+    "mapcheck": ("jiload.sta.mapcheck",         "map a small design on the written Liberty and time it"),
+    "bench":    ("jiload.spice.bench",          "measure the simulation throughput of the worker pool"),
+}
+
+# steps of the data flow that later issues build
+UNBUILT = ("wires", "placement", "wireload", "dcalc", "study", "paths", "sizing")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="jiload")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, (_, text) in COMMANDS.items():
+        commands.add_parser(name, help=text, add_help=False)
+    for name in UNBUILT:
+        commands.add_parser(name, help="not built yet (listed in signoff/pending)")
+    args, _ = parser.parse_known_args(argv)
+
+    if args.command in UNBUILT:
+        print(f"jiload {args.command}: this step is not built yet; it is listed in signoff/pending",
+              file=sys.stderr)
+        return 1
+
+    module_name, text = COMMANDS[args.command]
+    module = importlib.import_module(module_name)
+    sub = argparse.ArgumentParser(prog=f"jiload {args.command}", description=text)
+    module.add_arguments(sub)
+    return module.run(sub.parse_args(argv[argv.index(args.command) + 1:])) or 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

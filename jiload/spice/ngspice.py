@@ -1,0 +1,211 @@
+# ---------------------------------------------------------------------------
+# ngspice.py  Shared-library ngspice session
+# ---------------------------------------------------------------------------
+
+import collections
+import hashlib
+import ctypes
+import ctypes.util
+import os
+import re
+
+import numpy as np
+
+LIBRARY_NAMES = ("libngspice.so.0", "libngspice.so")
+
+# ngspice writes these on stderr for problems that do not stop it
+ERROR_PATTERN = re.compile(r"^stderr\s+(error|.*\berror\b|.*could not find|.*unknown|.*singular|"
+                           r".*timestep too small|.*aborted|.*no such)", re.IGNORECASE)
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("v_name", ctypes.c_char_p),
+        ("v_type", ctypes.c_int),
+        ("v_flags", ctypes.c_short),
+        ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+        ("v_compdata", ctypes.c_void_p),
+        ("v_length", ctypes.c_int),
+    ]
+
+
+_SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_Exit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
+                         ctypes.c_int, ctypes.c_void_p)
+
+_shared = None
+
+
+def _library():
+    # libngspice holds one circuit database per process, so every Session
+    # of a process shares it
+    global _shared
+    if _shared is not None and _shared.exited is None:
+        return _shared
+    if _shared is not None:
+        # after a fatal error ngspice only recovers once unloaded and loaded again
+        import _ctypes
+        _ctypes.dlclose(_shared.library._handle)
+        _shared = None
+    for name in LIBRARY_NAMES:
+        try:
+            library = ctypes.CDLL(name)
+            break
+        except OSError:
+            continue
+    else:
+        found = ctypes.util.find_library("ngspice")
+        if not found:
+            raise NgspiceError("libngspice is not installed (tried " + ", ".join(LIBRARY_NAMES) + ")")
+        library = ctypes.CDLL(found)
+    library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+    library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+    library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+    library.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+    _shared = _State(library)
+    return _shared
+
+
+class _State:
+    def __init__(self, library):
+        self.library = library
+        self.lines = []
+        self.tail = collections.deque(maxlen=20)
+        self.exited = None
+        # the circuit that is current, shared by every Session of the process
+        self.current = None
+        self._callbacks = (_SendChar(self._char), _SendStat(self._status), _Exit(self._exit))
+        status = library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2],
+                                      None, None, None, None)
+        if status != 0:
+            raise NgspiceError(f"ngSpice_Init returned {status}")
+
+    def _char(self, text, ident, user):
+        line = text.decode(errors="replace")
+        self.lines.append(line)
+        self.tail.append(line)
+        return 0
+
+    def _status(self, text, ident, user):
+        return 0
+
+    def _exit(self, status, unload, quit_request, ident, user):
+        self.exited = status
+        return 0
+
+
+class Session:
+    """One ngspice circuit at a time, served by commands and read from memory."""
+
+    def __init__(self, run_dir=None):
+        self._state = _library()
+        self.run_dir = run_dir
+        if run_dir is not None:
+            os.makedirs(run_dir, exist_ok=True)
+            self.command(f"cd {run_dir}")
+        self.command("set num_threads=1")
+        self.version = self._read_version()
+
+    @property
+    def exited(self):
+        return self._state.exited is not None
+
+    def _read_version(self):
+        lines = self.command("version -s", check=False)
+        for line in lines:
+            match = re.search(r"ngspice-(\d+\S*)", line)
+            if match:
+                return "ngspice-" + match.group(1)
+        raise NgspiceError("could not read the ngspice version: " + " | ".join(lines[-5:]))
+
+    # commands
+
+    def command(self, text, check=True):
+        state = self._state
+        if state.exited is not None:
+            raise NgspiceError(f"ngspice has exited (status {state.exited}); its last lines: "
+                               + " | ".join(line.strip() for line in state.tail))
+        start = len(state.lines)
+        status = state.library.ngSpice_Command(text.encode())
+        lines = state.lines[start:]
+        del state.lines[:start]
+        if check:
+            errors = [line for line in lines if ERROR_PATTERN.search(line)]
+            if status != 0 or errors or state.exited is not None:
+                detail = errors[0] if errors else (lines[-1] if lines else "no output")
+                raise NgspiceError(f"ngspice command {text!r} failed: {detail.strip()}")
+        return lines
+
+    def load(self, deck_text):
+        """Make deck_text the current circuit, parsing it only when another one is current."""
+        key = hashlib.sha256(deck_text.encode()).hexdigest()
+        state = self._state
+        if key == state.current:
+            return []
+        self.command("destroy all", check=False)
+        if state.current is not None:
+            self.command("remcirc", check=False)
+            state.current = None
+        deck_lines = deck_text.splitlines()
+        if not deck_lines or deck_lines[-1].strip().lower() != ".end":
+            deck_lines.append(".end")
+        array = (ctypes.c_char_p * (len(deck_lines) + 1))(*[line.encode() for line in deck_lines], None)
+        start = len(state.lines)
+        status = state.library.ngSpice_Circ(array)
+        lines = state.lines[start:]
+        del state.lines[:start]
+        errors = [line for line in lines if ERROR_PATTERN.search(line)]
+        if status != 0 or errors or state.exited is not None:
+            detail = errors[0] if errors else (lines[-1] if lines else "no output")
+            raise NgspiceError(f"deck did not load: {detail.strip()}")
+        state.current = key
+        return lines
+
+    def alterparam(self, **values):
+        for name, value in values.items():
+            self.command(f"alterparam {name}={float(value):.15g}")
+
+    def restart(self):
+        """A new ngspice instance after a fatal error, in the same run folder."""
+        self.__init__(self.run_dir)
+
+    def reset(self):
+        self.command("reset")
+
+    def tran(self, step, stop, max_step=None):
+        self.command("destroy all", check=False)
+        text = f"tran {step:.6g} {stop:.6g}"
+        if max_step is not None:
+            text += f" 0 {max_step:.6g}"
+        lines = self.command(text)
+        return lines
+
+    def op(self):
+        self.command("destroy all", check=False)
+        return self.command("op")
+
+    def ac(self, points_per_decade, start, stop):
+        self.command("destroy all", check=False)
+        return self.command(f"ac dec {points_per_decade} {start:.6g} {stop:.6g}")
+
+    # vectors
+
+    def vector(self, name):
+        info = self._state.library.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise NgspiceError(f"vector {name!r} is not in the current plot")
+        content = info.contents
+        if content.v_length <= 0:
+            raise NgspiceError(f"vector {name!r} is empty")
+        if content.v_realdata:
+            return np.ctypeslib.as_array(content.v_realdata, shape=(content.v_length,)).copy()
+        if content.v_compdata:
+            complex_array = (ctypes.c_double * (2 * content.v_length)).from_address(content.v_compdata)
+            pairs = np.frombuffer(complex_array, dtype=np.float64).reshape(-1, 2)
+            return pairs[:, 0] + 1j * pairs[:, 1]
+        raise NgspiceError(f"vector {name!r} holds no data")

@@ -1,0 +1,6 @@
+* Checker case: a device outside the loaded fet models
+
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.9 l=0.15
+.ends

@@ -1,0 +1,4 @@
+* Checker case: devices without a subckt
+
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.9 l=0.15

@@ -1,0 +1,6 @@
+* Checker case: an element kind that extraction never writes
+
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+R0 Y A 12.5
+.ends

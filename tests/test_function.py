@@ -1,0 +1,148 @@
+# ---------------------------------------------------------------------------
+# test_function.py  Liberty functions, arcs and side states
+# ---------------------------------------------------------------------------
+
+import itertools
+
+import pytest
+
+from jiload.characterize.function import Function, FunctionError, arcs, output_direction
+
+
+def truth_table(function, pins):
+    return [function(**dict(zip(pins, levels)))
+            for levels in itertools.product((0, 1), repeat=len(pins))]
+
+
+def expected_table(rule, pins):
+    return [int(bool(rule(*levels))) for levels in itertools.product((0, 1), repeat=len(pins))]
+
+
+# ---------------------------------------------------------------------------
+# Parsing and evaluation
+# ---------------------------------------------------------------------------
+
+# function text          pins             rule
+CASES = [
+    ("!A",                ["A"],           lambda a: not a),
+    ("A'",                ["A"],           lambda a: not a),
+    ("A''",               ["A"],           lambda a: a),
+    ("!!A",               ["A"],           lambda a: a),
+    ("A&B",               ["A", "B"],      lambda a, b: a and b),
+    ("A*B",               ["A", "B"],      lambda a, b: a and b),
+    ("A B",               ["A", "B"],      lambda a, b: a and b),
+    ("(A)(B)",            ["A", "B"],      lambda a, b: a and b),
+    ("A|B",               ["A", "B"],      lambda a, b: a or b),
+    ("A+B",               ["A", "B"],      lambda a, b: a or b),
+    ("A^B",               ["A", "B"],      lambda a, b: a != b),
+    ("!A B",              ["A", "B"],      lambda a, b: (not a) and b),
+    ("!(A B)",            ["A", "B"],      lambda a, b: not (a and b)),
+    ("(A+B)'",            ["A", "B"],      lambda a, b: not (a or b)),
+    ("A|B&C",             ["A", "B", "C"], lambda a, b, c: a or (b and c)),
+    ("A B+C",             ["A", "B", "C"], lambda a, b, c: (a and b) or c),
+    ("A^B&C",             ["A", "B", "C"], lambda a, b, c: a != (b and c)),
+    ("A|B^C",             ["A", "B", "C"], lambda a, b, c: a or (b != c)),
+    ("(A|B)&C",           ["A", "B", "C"], lambda a, b, c: (a or b) and c),
+    ("A & 1",             ["A"],           lambda a: a),
+    ("A | 0",             ["A"],           lambda a: a),
+    ("A | 1",             ["A"],           lambda a: True),
+    ("(A1&A2) + B1'",     ["A1", "A2", "B1"], lambda a1, a2, b1: (a1 and a2) or not b1),
+]
+
+
+@pytest.mark.parametrize("text, pins, rule", CASES, ids=[case[0] for case in CASES])
+def test_function_evaluates(text, pins, rule):
+    function = Function(text)
+    assert function.pins == sorted(pins)
+    assert truth_table(function, pins) == expected_table(rule, pins)
+
+
+def test_constant_function():
+    assert Function("1")() == 1
+    assert Function("!1")() == 0
+    assert Function("1").pins == []
+
+
+def test_pins_are_listed_once():
+    assert Function("(A&!S) | (B&S)").pins == ["A", "B", "S"]
+
+
+def test_missing_pin_value_fails():
+    with pytest.raises(FunctionError, match="pin B has no value"):
+        Function("A&B")(A=1)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("(A&B",  "unbalanced parenthesis"),
+    ("A&B)",  "trailing"),
+    ("((A)",  "unbalanced parenthesis"),
+    ("A $ B", "unexpected '\\$'"),
+    ("A-B",   "unexpected '-'"),
+    ("",      "empty function"),
+    ("   ",   "empty function"),
+    ("A &",   "unexpected"),
+    ("&A",    "unexpected"),
+])
+def test_malformed_function_fails(text, message):
+    with pytest.raises(FunctionError, match=message):
+        Function(text)
+
+
+# ---------------------------------------------------------------------------
+# Arcs
+# ---------------------------------------------------------------------------
+
+def by_pin(found):
+    return {arc.related_pin: arc for arc in found}
+
+
+def test_a21oi_arcs():
+    found = by_pin(arcs("Y", "(!A1&!B1) | (!A2&!B1)", ["A1", "A2", "B1"]))
+    assert sorted(found) == ["A1", "A2", "B1"]
+    assert found["A1"].states == ((("A2", 1), ("B1", 0)),)
+    assert found["A2"].states == ((("A1", 1), ("B1", 0)),)
+    assert found["B1"].states == ((("A1", 0), ("A2", 0)),
+                                  (("A1", 0), ("A2", 1)),
+                                  (("A1", 1), ("A2", 0)))
+    for arc in found.values():
+        assert arc.output == "Y"
+        assert arc.sense == "negative_unate"
+        assert set(arc.senses) == {"negative_unate"}
+        assert len(arc.senses) == len(arc.states)
+
+
+def test_mux_select_is_non_unate():
+    found = by_pin(arcs("X", "(A0&!S) | (A1&S)", ["A0", "A1", "S"]))
+    select = found["S"]
+    assert select.sense == "non_unate"
+    assert dict(zip(select.states, select.senses)) == {
+        (("A0", 0), ("A1", 1)): "positive_unate",
+        (("A0", 1), ("A1", 0)): "negative_unate",
+    }
+    assert found["A0"].sense == "positive_unate"
+    assert [dict(state)["S"] for state in found["A0"].states] == [0, 0]
+    assert [dict(state)["S"] for state in found["A1"].states] == [1, 1]
+
+
+def test_input_without_effect_has_no_arc():
+    assert [arc.related_pin for arc in arcs("Y", "!A", ["A", "B"])] == ["A"]
+
+
+def test_function_naming_a_non_input_fails():
+    with pytest.raises(FunctionError, match="names C, which are not input pins"):
+        arcs("Y", "(A&B) | C", ["A", "B"])
+
+
+def test_output_cannot_be_an_input_of_its_own_function():
+    with pytest.raises(FunctionError, match="names Y"):
+        arcs("Y", "!A | Y", ["A"])
+
+
+@pytest.mark.parametrize("input_edge, sense, output_edge", [
+    ("rise", "positive_unate", "rise"),
+    ("fall", "positive_unate", "fall"),
+    ("rise", "negative_unate", "fall"),
+    ("fall", "negative_unate", "rise"),
+])
+def test_output_direction(input_edge, sense, output_edge):
+    assert output_direction(input_edge, sense) == output_edge
