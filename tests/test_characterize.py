@@ -147,3 +147,14 @@ def test_non_unate_arc_is_written_as_one_group_per_sense(tmp_path):
     positive = groups["S->X positive_unate"]
     assert positive.candidates("rise") == [(0, "rise")]
     assert positive.candidates("fall") == [(0, "fall")]
+
+
+def test_cell_left_out_must_stand_on_the_pending_list(tmp_path):
+    from jiload.corners import corner
+    tt = corner("tt_025C_1v80")
+    path = tmp_path / "pending"
+    path.write_text("jiload:liberty:sky130_fd_sc_hd__fa_1/tt/present  not characterised\n")
+    failures = {"sky130_fd_sc_hd__fa_1": "a point failed", "sky130_fd_sc_hd__inv_1": "a point failed"}
+    assert characterise.unlisted(failures, path, tt) == ["sky130_fd_sc_hd__inv_1"]
+    assert characterise.unlisted({}, path, tt) == []
+    assert characterise.unlisted(failures, tmp_path / "missing", tt) == list(failures)

@@ -21,8 +21,8 @@ UNLOADED = 1e-15
 STOP_BASE = 2e-9
 STOP_PER_FARAD = 40e-12 / 1e-15
 
-# least points in a batch; a round is cut into about two batches a worker
-BATCH_POINTS = 24
+# least points in a batch; a round is cut into about four batches a worker
+BATCH_POINTS = 12
 
 
 class CharacterisationError(RuntimeError):

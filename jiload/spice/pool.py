@@ -56,12 +56,23 @@ class SimulationError(RuntimeError):
     pass
 
 
-def split(batches, jobs, least=24):
-    """Cut batches into about two a worker, each holding one deck."""
+def cost(point):
+    return point.stop / point.step
+
+
+def split(batches, jobs, least=12):
+    """Cut batches into small parts, one deck each, in a queue that keeps decks together.
+
+    Workers take parts in queue order, so a worker keeps its deck loaded until the
+    queue moves on to the next deck. The dearest deck goes first (cost is stop time
+    over step) and the small parts keep the last worker from finishing long after
+    the others.
+    """
     total = sum(len(batch.points) for batch in batches)
-    size = max(least, -(-total // (2 * jobs)))
+    size = max(least, -(-total // (16 * jobs)))
+    ordered = sorted(batches, key=lambda batch: -sum(cost(point) for point in batch.points))
     return [Batch(batch.name, batch.deck, batch.points[start:start + size])
-            for batch in batches for start in range(0, len(batch.points), size)]
+            for batch in ordered for start in range(0, len(batch.points), size)]
 
 
 def jobs_from_environment():
@@ -140,9 +151,10 @@ def serve_batch(batch, session):
                     session.reset()
                 for command in point.alters:
                     session.command(command)
+
+                # a breakpoint outlives its run, so each point clears the last one's
+                session.command("delete all", check=False)
                 if point.stop_when:
-                    # reset drops breakpoints, so the stop is set again on every run
-                    session.command("delete all", check=False)
                     session.command(f"stop when {point.stop_when}")
                 begun = time.perf_counter()
                 session.tran(point.step, stop, point.step)
@@ -262,7 +274,6 @@ def run(batches, jobs=None, cache_dir="build/cache/spice", run_root="build/run",
     done = 0
     by_tag = {point.tag: point for batch in pending for point in batch.points}
     if pending:
-        pending.sort(key=lambda batch: -len(batch.points))
         for name, batch_outcomes, load_seconds, peak in workers.serve(pending):
             stats.load_seconds += load_seconds
             stats.peak_bytes = max(stats.peak_bytes, peak)
