@@ -36,7 +36,8 @@ testbench (``jiload/spice/decks/cell.sp``) is loaded once per worker and
 serves every point through ``alter`` commands on the input PWL sources and
 the load capacitors. A worker keeps its deck loaded while the queue holds
 parts of the same deck, so a deck is parsed again only when a worker moves
-to another cell. Vectors are read from memory.
+to another cell, and each run starts with the deck that the last one ended on.
+Vectors are read from memory.
 
 Table 1 gives the settings of a delay point.
 

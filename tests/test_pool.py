@@ -86,3 +86,18 @@ def test_edge_result_does_not_depend_on_the_point_before(nand2):
     backward, _ = pool.serve_batch(pool.Batch("backward", cell_sweep.deck, [second, first]), session)
     assert forward[0].result["delay"] == pytest.approx(backward[1].result["delay"], rel=1e-9)
     assert forward[1].result["delay"] == pytest.approx(backward[0].result["delay"], rel=1e-9)
+
+
+def test_run_starts_with_the_deck_it_ended_on(nand2, tmp_path):
+    cell_sweep, arc_sweep, _ = nand2
+    first, second = [timing.point_for(cell_sweep, arc_sweep, key) for key in arc_sweep.grid_keys()]
+    other_deck = cell_sweep.deck.replace("* jiload cell testbench", "* jiload cell testbench again")
+    workers = pool.WorkerPool(jobs=1, run_root=tmp_path / "run")
+    with workers:
+        pool.run([pool.Batch("a", cell_sweep.deck, [first])], cache_dir=None, workers=workers,
+                 stream=None)
+        assert workers.last_deck == cell_sweep.deck
+        pool.run([pool.Batch("b", other_deck, [second]), pool.Batch("a", cell_sweep.deck, [first])],
+                 cache_dir=None, workers=workers, stream=None)
+        # the earlier deck went first, so the run ended on the other one
+        assert workers.last_deck == other_deck

@@ -46,6 +46,25 @@ def test_centre_bilinear_on_corners_that_all_differ():
     assert refine.centre_error([0.0, 1.0], [0.0, 2.0], 0, 0, table, exact) == pytest.approx(0.0)
 
 
+def test_bilinear_off_centre_by_hand():
+    # corners 10, 20 (load high), 30 (slew high), 50; u = 0.25, v = 0.75
+    value = refine.bilinear(0.25, 1.5, 0.0, 1.0, 0.0, 2.0, 10.0, 20.0, 30.0, 50.0)
+    expected = 10 * 0.75 * 0.25 + 30 * 0.25 * 0.25 + 20 * 0.75 * 0.75 + 50 * 0.25 * 0.75
+    assert value == pytest.approx(expected)
+    assert value == pytest.approx(24.375)
+
+
+def test_centre_in_the_last_interval_of_both_axes():
+    index_slew, index_load = [0.0, 1.0, 3.0], [0.0, 2.0, 5.0]
+    values = {(s, l): (70 + 30 * s + 20 * l + 10 * s * l + 10 * s * s) * PS
+              for s in index_slew for l in index_load}
+    table = lambda slew, load: values[(slew, load)]
+    corners = [values[(1.0, 2.0)], values[(1.0, 5.0)], values[(3.0, 2.0)], values[(3.0, 5.0)]]
+    exact = sum(corners) / 4
+    assert refine.centre_error(index_slew, index_load, 1, 1, table, exact) == pytest.approx(0.0)
+    assert refine.centre_error(index_slew, index_load, 1, 1, table, exact * 1.03) > 1.0
+
+
 def bump_model(height):
     """A bilinear surface plus a bump that is zero on every grid line."""
     def model(slew, load):

@@ -217,6 +217,7 @@ class WorkerPool:
     def __init__(self, jobs=None, run_root="build/run"):
         self.jobs = jobs or jobs_from_environment()
         self.run_root = run_root
+        self.last_deck = None
         self._pool = None
 
     def __enter__(self):
@@ -274,6 +275,9 @@ def run(batches, jobs=None, cache_dir="build/cache/spice", run_root="build/run",
     done = 0
     by_tag = {point.tag: point for batch in pending for point in batch.points}
     if pending:
+        # the deck that the last run ended on is still loaded in some workers, so it goes first
+        pending.sort(key=lambda batch: batch.deck != workers.last_deck)
+        workers.last_deck = pending[-1].deck
         for name, batch_outcomes, load_seconds, peak in workers.serve(pending):
             stats.load_seconds += load_seconds
             stats.peak_bytes = max(stats.peak_bytes, peak)
