@@ -10,8 +10,8 @@ Design review
 1 Review of the plan
 ====================
 
-The plan (Jiload architecture) was reviewed before any design work in three
-independent passes. Each pass had no part in the plan, was given only the
+The plan (Jiload architecture) went through a design review before any design
+work, in three independent passes. Each pass had no part in the plan, was given only the
 requirements and the plan, and hunted one kind of failure across the whole
 design (ordinary operation, then limits, errors and mode changes, then the
 budgets) with short probes of OpenSTA 3.1.0, ngspice 45 and the kit's files.
