@@ -90,7 +90,6 @@ def jobs_from_environment():
 # ---------------------------------------------------------------------------
 
 _session = None
-_worker_stats = {"load_seconds": 0.0, "sim_seconds": 0.0, "transients": 0}
 
 
 def _init_worker(run_root, counter):
