@@ -78,7 +78,8 @@ def test_lef_sizes_reads_macros(tmp_path):
     lef = tmp_path / "cells.lef"
     lef.write_text("MACRO cell_a\n  CLASS CORE ;\n  SIZE 1.38 BY 2.72 ;\nEND cell_a\n"
                    "MACRO cell_b\n  SIZE 0.46 BY 2.72 ;\nEND cell_b\n")
-    assert characterise.lef_sizes(lef) == {"cell_a": (1.38, 2.72), "cell_b": (0.46, 2.72)}
+    from jiload.extract.cells import lef_sizes
+    assert lef_sizes(lef) == {"cell_a": (1.38, 2.72), "cell_b": (0.46, 2.72)}
 
 
 # ---------------------------------------------------------------------------

@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import json
-import re
 import sys
 import time
 from pathlib import Path
@@ -14,6 +13,7 @@ from jiload.characterize import capacitance, refine, timing
 from jiload.characterize import deck as deck_module
 from jiload.characterize.function import arcs as find_arcs, by_sense
 from jiload.corners import CORNERS, corner as find_corner
+from jiload.extract.cells import lef_sizes
 from jiload.liberty import reader, writer
 from jiload.spice import models, pool
 
@@ -27,18 +27,6 @@ class SpecError(RuntimeError):
 # ---------------------------------------------------------------------------
 # Cell views
 # ---------------------------------------------------------------------------
-
-def lef_sizes(path):
-    sizes = {}
-    macro = None
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0] == "MACRO":
-            macro = words[1]
-        elif macro and len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
-            sizes[macro] = (float(words[1]), float(words[3].rstrip(";")))
-    return sizes
-
 
 def cell_spec(library, settings, cell, sizes):
     """Pins, functions and starting grids of a cell, read from the kit's views."""

@@ -71,27 +71,37 @@ class Summary:
 # Kit pins
 # ---------------------------------------------------------------------------
 
-def lef_pins(lef, cells):
+def read_lef(lef):
+    """Pins and size of every MACRO of a LEF file."""
     lef = Path(lef)
     if not lef.is_file():
         raise ExtractError(f"LEF {lef} is missing")
 
-    wanted = set(cells)
-    pins = {}
+    macros = {}
     macro = None
     for line in lef.read_text().splitlines():
         words = line.split()
         if len(words) < 2:
             continue
         if words[0] == "MACRO":
-            macro = words[1] if words[1] in wanted else None
-            if macro:
-                pins[macro] = []
+            macro = words[1]
+            macros[macro] = {"pins": [], "size": None}
         elif macro and words[0] == "PIN":
-            pins[macro].append(words[1])
+            macros[macro]["pins"].append(words[1])
+        elif macro and words[0] == "SIZE" and len(words) >= 4 and words[2] == "BY":
+            macros[macro]["size"] = (float(words[1]), float(words[3].rstrip(";")))
         elif macro and words[0] == "END" and words[1] == macro:
             macro = None
-    return pins
+    return macros
+
+
+def lef_pins(lef, cells):
+    macros = read_lef(lef)
+    return {cell: macros[cell]["pins"] for cell in cells if cell in macros}
+
+
+def lef_sizes(lef):
+    return {cell: macro["size"] for cell, macro in read_lef(lef).items() if macro["size"]}
 
 
 # ---------------------------------------------------------------------------

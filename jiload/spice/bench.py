@@ -10,6 +10,7 @@ from jiload.cells import CHARACTERISED
 from jiload.characterize import run as characterise
 from jiload.characterize import timing
 from jiload.corners import CORNERS, corner as find_corner
+from jiload.extract.cells import lef_sizes
 from jiload.liberty import reader
 from jiload.spice import models, pool
 
@@ -17,7 +18,7 @@ from jiload.spice import models, pool
 def batches_for(corner, cells, extracted, kit_name):
     library = reader.read_liberty(kit.kit_liberty(corner, kit_name))
     settings = reader.library_settings(library)
-    sizes = characterise.lef_sizes(kit.kit_lef(kit_name))
+    sizes = lef_sizes(kit.kit_lef(kit_name))
     include = models.write(corner, "build/models", kit_name)
     batches = []
     for cell in cells:

@@ -9,7 +9,6 @@ import resource
 import sys
 import time
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from jiload.spice import cache as cache_module
 from jiload.spice import measure
