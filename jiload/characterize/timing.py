@@ -21,12 +21,8 @@ UNLOADED = 1e-15
 STOP_BASE = 2e-9
 STOP_PER_FARAD = 40e-12 / 1e-15
 
-# least points in a batch; a round is cut into about four batches a worker
+# least points in a part of a round (pool.split sets the rest)
 BATCH_POINTS = 12
-
-
-class CharacterisationError(RuntimeError):
-    pass
 
 
 @dataclass

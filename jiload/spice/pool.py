@@ -51,10 +51,6 @@ class Outcome:
     attempts: int = 1
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 def cost(point):
     return point.stop / point.step
 
