@@ -15,7 +15,7 @@ LIBERTY     = build/lib/jiload__$(CORNER).lib
 .PHONY: all test unit cells models lib mapcheck signoff bench publish clean \
         wires placement wireload dcalc study paths sizing
 
-all: cells lib mapcheck signoff
+all: cells wires lib mapcheck signoff
 
 # python environment, made on first use
 $(JILOAD):
@@ -29,6 +29,9 @@ cells: | $(JILOAD)
 models: | $(JILOAD)
 	$(JILOAD) models --corner $(CORNER)
 
+wires: | $(JILOAD)
+	$(JILOAD) wires
+
 lib: cells models
 	$(JILOAD) lib --corner $(CORNER)
 
@@ -39,7 +42,7 @@ signoff: lib
 	signoff run signoff/jiload.toml
 
 # steps that later releases build
-wires placement wireload dcalc study paths sizing: | $(JILOAD)
+placement wireload dcalc study paths sizing: | $(JILOAD)
 	$(JILOAD) $@
 
 # checks
@@ -47,7 +50,8 @@ unit: | $(JILOAD)
 	$(PYTHON) -m pytest -q tests
 
 test: unit
-	$(MAKE) cells lib mapcheck
+	$(MAKE) cells wires lib mapcheck
+	diff -u reports/wires.md build/wires/wires.md
 	signoff run signoff/jiload.toml
 
 bench: cells models
@@ -58,6 +62,7 @@ publish:
 	cp $(LIBERTY) lib/
 	cp build/lib/characterisation.md reports/characterisation_$(CORNER).md
 	cp build/mapcheck/report.txt reports/mapcheck_$(CORNER).txt
+	cp build/wires/wires.md reports/wires.md
 
 clean:
 	rm -rf build

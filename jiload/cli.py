@@ -10,13 +10,14 @@ import sys
 COMMANDS = {
     "cells":    ("jiload.extract.cells",        "extract the cells from their layouts with Magic"),
     "models":   ("jiload.spice.models",         "write the short device-model include of a corner"),
+    "wires":    ("jiload.wires.run",            "extract straight wires and fit per-unit R and C"),
     "lib":      ("jiload.characterize.run",     "characterise the cells and write the Liberty"),
     "mapcheck": ("jiload.sta.mapcheck",         "map a small design on the written Liberty and time it"),
     "bench":    ("jiload.spice.bench",          "measure the simulation throughput of the worker pool"),
 }
 
 # steps of the data flow that later issues build
-UNBUILT = ("wires", "placement", "wireload", "dcalc", "study", "paths", "sizing")
+UNBUILT = ("placement", "wireload", "dcalc", "study", "paths", "sizing")
 
 
 def main(argv=None):

@@ -15,6 +15,7 @@ from jiload.characterize.function import arcs as find_arcs, by_sense
 from jiload.corners import CORNERS, corner as find_corner
 from jiload.extract.cells import lef_sizes
 from jiload.liberty import reader, writer
+from jiload.pending import pending_rows
 from jiload.spice import models, pool
 
 SIGNOFF_CORNER = {"tt_025C_1v80": "tt", "ss_n40C_1v60": "ss", "ff_n40C_1v95": "ff"}
@@ -159,16 +160,6 @@ def markdown(corner, rows, caps, stats, failures, wall, jobs):
         lines += ["", "Cells left out of the library:", ""]
         lines += [f"- {kit.short_name(cell)}: {reason}" for cell, reason in failures.items()]
     return "\n".join(lines) + "\n"
-
-
-def pending_rows(path):
-    rows = set()
-    if Path(path).exists():
-        for line in Path(path).read_text().splitlines():
-            words = line.split()
-            if words and not words[0].startswith("#"):
-                rows.add(words[0])
-    return rows
 
 
 # ---------------------------------------------------------------------------

@@ -238,40 +238,43 @@ def check_log(path, cell):
 # Magic runs
 # ---------------------------------------------------------------------------
 
-def run_magic(cell, work, kit_name="sky130A"):
-    cell = kit.full_name(cell)
+def run_script(name, script, work, settings, kit_name="sky130A"):
+    """One batch Magic run of script in a fresh folder, with settings in the environment."""
     magicrc = kit.magicrc(kit_name)
     if not magicrc.is_file():
-        raise ExtractError(f"{cell}: Magic startup file {magicrc} is missing")
+        raise ExtractError(f"{name}: Magic startup file {magicrc} is missing")
     magic = shutil.which("magic")
     if magic is None:
-        raise ExtractError(f"{cell}: magic is not on PATH")
+        raise ExtractError(f"{name}: magic is not on PATH")
 
     # fresh run folder
     work = Path(work)
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    netlist = work / f"{cell}.spice"
     log = work / "magic.log"
 
     # MAGTYPE is pinned because the kit's startup file would otherwise put
     # the abstract views first on the search path when the shell sets it.
-    env = dict(
-        os.environ,
-        PDK_ROOT=str(kit.pdk_root()),
-        MAGTYPE="mag",
-        JILOAD_CELL=cell,
-        JILOAD_LAYOUTS=str(kit.mag_path(kit_name)),
-        JILOAD_NETLIST=netlist.name,
-    )
-    command = [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), str(SCRIPT)]
+    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), MAGTYPE="mag", **settings)
+    command = [magic, "-dnull", "-noconsole", "-rcfile", str(magicrc), str(script)]
     with open(log, "w") as stream:
         result = subprocess.run(command, cwd=work, env=env, stdin=subprocess.DEVNULL,
                                 stdout=stream, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise ExtractError(f"{cell}: Magic exited with status {result.returncode} (log {log})")
-    return netlist, log
+        raise ExtractError(f"{name}: Magic exited with status {result.returncode} (log {log})")
+    return work, log
+
+
+def run_magic(cell, work, kit_name="sky130A"):
+    cell = kit.full_name(cell)
+    netlist_name = f"{cell}.spice"
+    work, log = run_script(cell, SCRIPT, work, {
+        "JILOAD_CELL":    cell,
+        "JILOAD_LAYOUTS": str(kit.mag_path(kit_name)),
+        "JILOAD_NETLIST": netlist_name,
+    }, kit_name)
+    return work / netlist_name, log
 
 
 def extract_cell(cell, out_dir, run_dir, pins, kit_name="sky130A"):

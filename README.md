@@ -32,6 +32,7 @@ Each step writes one folder under `build/`, which is never committed.
 | target | writes |
 |---|---|
 | `make cells` | `build/extracted/CELL.spice`, Magic extraction with every coupling capacitor |
+| `make wires` | `build/wires/fits.json` and `wires.md`, per-unit R and C of li1, met1 and met2 from straight wires extracted by Magic |
 | `make models` | `build/models/CORNER.spice`, the corner's fet models as `.include` lines into the kit |
 | `make lib` | `build/lib/jiload__CORNER.lib`, `states.json` and the characterisation report |
 | `make mapcheck` | `build/mapcheck/`, a design mapped by Yosys onto the written Liberty and timed by OpenSTA |
@@ -39,4 +40,4 @@ Each step writes one folder under `build/`, which is never committed.
 | `make bench` | prints the throughput of the worker pool |
 | `make publish` | copies the Liberty to `lib/` and the short reports to `reports/` |
 
-The steps `wires`, `placement`, `wireload`, `dcalc`, `study`, `paths` and `sizing` are not built yet and stop with an error. Every part that is not built stands in `signoff/pending` with its reason.
+The steps `placement`, `wireload`, `dcalc`, `study`, `paths` and `sizing` are not built yet and stop with an error. Every part that is not built stands in `signoff/pending` with its reason.
