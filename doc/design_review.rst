@@ -351,3 +351,52 @@ non_unate group from the one cell_rise and cell_fall pair, so no choice of
 state per output edge can serve both senses. The kit's own Liberty writes
 fa_1 A to SUM and mux2_1 S to X as separate positive_unate and negative_unate
 groups.
+
+
+4 Review of the wire extraction
+===============================
+
+The wire step (Wire R and C) was reviewed after it was first built, because
+Magic could not give the extracted RC network that the plan names for the
+playback. One reviewer with no part in the step was given the requirements
+of the step and the change, ran its own Magic and ngspice probes, and
+reported the findings that Table 4 sums up, one row per reviewed change.
+
+.. list-table:: Table 4. Reviews of later changes
+   :header-rows: 1
+   :widths: 16 34 30 20
+
+   * - Change
+     - Findings and failing cases
+     - Fix
+     - Test or run
+   * - Wire R and C (``jiload wires``). The playback reference is built by
+       the project from Magic's ``.res.ext`` resistors and the net's lumped
+       ``.ext`` capacitance, because ``ext2spice extresist on`` writes no
+       resistor for a lone wire and Magic writes every resistance node with
+       zero capacitance.
+     - High: the reference had the ladder's 10 um pitch and the ladder's own
+       capacitance spread, so the playback could not fail. With all
+       capacitance moved to the far node in both, li1 700 um went from
+       1271.7 ps to 2285.0 ps in each and still passed. Low: the reference
+       pitch decided the reference (li1 700 um slew +6.0% at a 350 um pitch,
+       +20.4% with end labels only, against a 0.5 um ladder). Low: Magic's
+       lone-wire model is exact in closed form (C within 2.3e-6, R within
+       2.4e-7 over all 30 wires), so the fit, unseen and hand checks test the
+       reading and units only. Low: with 1 kohm of source resistance, met1 r
+       15% high moved the delay by 3.9% and passed. Low: nothing yet carries
+       the per-unit units into the Liberty. No fault was found in the shipped
+       r and c, in the effect of the taps on R and C, or in a 10 um ladder
+       against a 0.5 um one (0.005%).
+     - Taps every 1 um, and the capacitance placed on the label nodes by
+       Magic's locations in separate code, so the reference is ten times
+       finer than the 10 um ladder. The report and the datasheet say that
+       the capacitance placement is the project's, and that the closed-form
+       checks test reading and units. The source stays at the 1 kohm of the
+       specification. The units go into the Liberty with the wire-load
+       groups, whose round trip is not built yet (``flow:wireload:round_trip``).
+     - ``tests/test_wires.py``: a li1 ladder with its capacitance at the far
+       end fails the playback on delay and slew, the location placement is
+       checked by hand on the recorded met1 20 um wire, and the met1 ladder
+       is checked against a modal solution.
+

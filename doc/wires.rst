@@ -41,7 +41,7 @@ and ``jiload wires`` runs one Magic process per wire. Table 1 gives the wires.
      - 30, 300, 700
 
 Each end carries a label (A and B) that is a square of the wire's width, and
-tap labels T1, T2 and so on are placed every 10 um between them. Capacitance
+tap labels T1, T2 and so on are placed every 1 um between them. Capacitance
 to substrate is read from the wire's node in the ``.ext`` file that
 ``extract all`` writes. Resistance comes from ``extresist``, which breaks the
 net at every label and writes the resistors between them to the ``.res.ext``
@@ -65,6 +65,16 @@ written as zero, so that the report does not change with the numerical
 library. The unseen lengths must lie inside the fitted range, and the report
 gives the fit's error at each of them. The specification sets no bound on
 that error.
+
+Magic's model of a lone wire over field is exact in closed form. In the
+review of this step (Design review, section 4) every wire of Table 1 came out
+at C = a W L + 2 p (L + W) and R = s (L - W) / W, with a
+the area capacitance, p the perimeter capacitance and s the sheet resistance
+of the technology file, to within a few parts in a million. The residuals, the
+unseen errors and the hand check below therefore show whether Magic's output
+is read and scaled correctly, not whether the model is right. The wires are
+isolated, so the per-unit capacitance holds no sidewall or overlap part and is
+the lowest that a routed net of the layer sees.
 
 The fit of each layer is compared with a hand calculation from the extract
 section of ``sky130A.tech``, read for the default variant of its first style.
@@ -91,22 +101,33 @@ takes 4000 steps. Table 2 gives the two networks.
      - Resistors
      - Capacitors
    * - Extracted
-     - Magic's ``.res.ext`` resistors between the labels (70 segments)
-     - the ``.ext`` capacitance spread over the label nodes
+     - Magic's ``.res.ext`` resistors between the labels (700 segments)
+     - the ``.ext`` capacitance placed on the label nodes by location
    * - Fitted ladder
      - R(700 um) in 70 equal segments
-     - C(700 um) spread the same way
+     - C(700 um), each node taking half the wire on either side
 
-Magic does not write this network as a netlist. ``ext2spice extresist on``
-drops every resistor of a lone wire, because its labels are one node in the
-``.ext`` file, and every node of the ``.res.ext`` file carries zero
-capacitance. The capacitance is therefore spread by the project, each node
-taking half the wire on either side. A wire of one width has its resistance
-in proportion to its length, so the resistors give those shares. The ladder
-must lie within 5% or 2 ps, whichever is larger, of the extracted network on
-both figures. ``tests/test_wires.py`` checks the ngspice figures of the met1
-ladder against a modal solution of the same network in numpy (within 0.5%)
-and the delay against Sakurai's formula for a driven line (within 5%).
+Magic does not write the extracted network as a netlist. ``ext2spice extresist
+on`` drops every resistor of a lone wire, because its labels are one node in
+the ``.ext`` file, and every node of the ``.res.ext`` file carries zero
+capacitance. The project therefore places the capacitance. Each label node
+takes the wire from halfway to its neighbours, by the locations that Magic
+writes for it, scaled so that A and B sit at their drawn centres. The
+reference is split ten times finer than the ladder and built by other code,
+so a ladder that is split or loaded wrongly misses. ``tests/test_wires.py``
+plants one such ladder on li1, with all of its capacitance at the far end, and
+the playback fails it on delay and slew.
+
+The ladder must lie within 5% or 2 ps, whichever is larger, of the extracted
+network on both figures. ``tests/test_wires.py`` also checks the ngspice
+figures of the met1 ladder against a modal solution of the same network in
+numpy (within 0.5%) and the delay against Sakurai's formula for a driven line
+(within 5%).
+
+The 1 kohm source resistance is larger than the 625 ohm of a 700 um met1 or
+met2 wire, so on those layers the playback is much less sensitive to r than
+to c. In the review probe a resistance 15% high moved the met1 delay by 3.9%
+and passed. The hand check bounds r to 2% on every layer.
 
 4 Results
 =========

@@ -17,7 +17,7 @@ from jiload.wires import run as wires_run
 
 CASES = Path(__file__).parent / "cases" / "wires"
 
-# met1 20 um as Magic 8.3.629 extracted it (tests/cases/wires/met1_20um.*)
+# met1 20 um as Magic 8.3.629 extracted it with 1 um taps (tests/cases/wires/met1_20um.*)
 MET1_20_OHM = (20.0 - 0.14) / 0.14 * 0.125
 MET1_20_FF = 1.70634
 
@@ -145,7 +145,10 @@ def test_one_fit_length_fails():
 def test_recorded_extraction_reads():
     assert extraction.read_capacitance(CASES / "met1_20um.ext") == pytest.approx(MET1_20_FF)
     network = extraction.read_network(CASES / "met1_20um.res.ext")
-    assert sorted(network.nodes) == ["A", "B", "T1"]
+    assert len(network.nodes) == 21 and len(network.resistors) == 20
+    assert network.locations["A"] == (0, 0)
+    assert network.locations["T1"] == (200, 0)
+    assert network.locations["B"] == (3972, 0)
     assert network.resistance("A", "B") == pytest.approx(MET1_20_OHM, rel=1e-5)
     assert network.resistance("B", "A") == pytest.approx(MET1_20_OHM, rel=1e-5)
 
@@ -218,8 +221,8 @@ def test_magic_wire_against_hand_values(magic_wires):
         farads = (hand.c_af_per_um * length + 2 * 0.14 * hand.perimeter_af_um) * 1e-3
         assert result.resistance_ohm == pytest.approx(ohms, rel=1e-4)
         assert result.capacitance_ff == pytest.approx(farads, rel=1e-4)
-    assert len(magic_wires[100.0].network.resistors) == 10
-    assert len(magic_wires[10.0].network.resistors) == 1
+    assert len(magic_wires[100.0].network.resistors) == 100
+    assert len(magic_wires[10.0].network.resistors) == 10
 
 
 # ---------------------------------------------------------------------------
@@ -305,6 +308,66 @@ def test_spread_gives_half_segments():
         playback.spread([("a", "b", 1.0)], 6.0, "a", "e")
     with pytest.raises(playback.PlaybackError, match="no capacitance"):
         playback.spread([("a", "b", 1.0)], 0.0, "a", "b")
+
+
+def test_extracted_capacitance_goes_by_location():
+    network = extraction.read_network(CASES / "met1_20um.res.ext")
+    rc = playback.extracted(network, 20.0, 20.0, 0.14)
+    # label centres at 0.07, 1.07, ..., 19.07 and 19.93 um; 1 fF per um
+    assert rc.capacitors["A"] == pytest.approx(0.57)
+    assert rc.capacitors["T1"] == pytest.approx(1.0)
+    assert rc.capacitors["T19"] == pytest.approx(0.5 + 0.43)
+    assert rc.capacitors["B"] == pytest.approx(0.5)
+    assert rc.capacitance == pytest.approx(20.0)
+    assert rc.resistance == pytest.approx(MET1_20_OHM, rel=1e-5)
+
+
+def straight(locations):
+    names = list(locations)
+    resistors = [(one, other, 1.0) for one, other in zip(names, names[1:])]
+    return Network(names, resistors, locations)
+
+
+@pytest.mark.parametrize("locations, message", [
+    ({"A": (0, 0), "T1": (200, 5), "B": (400, 0)}, "one straight wire"),
+    ({"A": (400, 0), "T1": (200, 0), "B": (0, 0)}, "does not lie past"),
+    ({"A": (0, 0), "T1": (500, 0), "B": (400, 0)}, "outside the wire"),
+    ({"A": (0, 0), "T1": (200, 0), "T2": (200, 0), "B": (400, 0)}, "share a location"),
+])
+def test_extracted_network_out_of_shape_fails(locations, message):
+    with pytest.raises(playback.PlaybackError, match=message):
+        playback.extracted(straight(locations), 1.0, 2.14, 0.14)
+
+
+def test_extracted_node_without_location_fails():
+    network = straight({"A": (0, 0), "B": (400, 0)})
+    network.nodes.append("T1")
+    with pytest.raises(playback.PlaybackError, match="T1 has no location"):
+        playback.extracted(network, 1.0, 2.14, 0.14)
+
+
+def li1_700_reference():
+    # li1 700 um as Magic draws it: 1 um taps, 200 internal units to the um
+    width, sheet = 0.17, 12.8
+    locations = {"A": (0, 0)}
+    locations.update({f"T{index}": (200 * index, 0) for index in range(1, 700)})
+    locations["B"] = (round((700.0 - width) * 200), 0)
+    names = list(locations)
+    resistors = [(one, other, sheet * (locations[other][0] - locations[one][0]) / 200 / width)
+                 for one, other in zip(names, names[1:])]
+    return playback.extracted(Network(names, resistors, locations), 61.3956, 700.0, width)
+
+
+def test_playback_catches_a_ladder_with_its_capacitance_at_the_far_end():
+    reference = playback.simulate(li1_700_reference(), "unit li1 reference")
+    ladder = playback.ladder(52693.1, 61.3956, 700.0)
+    good = playback.simulate(ladder, "unit li1 ladder")
+    ladder.capacitors = {name: 0.0 for name in ladder.capacitors}
+    ladder.capacitors[ladder.far] = 61.3956
+    bad = playback.simulate(ladder, "unit li1 far-end ladder")
+    for name in ("delay", "slew"):
+        assert playback.agrees(reference[name], good[name])
+        assert not playback.agrees(reference[name], bad[name])
 
 
 @pytest.mark.parametrize("length, segments", [(700.0, 70), (705.0, 71), (10.0, 1), (4.0, 1)])

@@ -30,8 +30,8 @@ if {[catch {
     port make 1
 
     # Taps split the resistance network into segments of at most one pitch.
-    # Only A is a port: Magic 8.3.629 crashes in extresist when two ports of
-    # one net are shorted.
+    # Only A is a port, because Magic 8.3.629 crashes in extresist when two
+    # ports of one net are shorted.
     set taps [expr {int(ceil(($length - $width) / $pitch - 1e-9))}]
     for {set index 1} {$index < $taps} {incr index} {
         set left [expr {$index * $pitch}]

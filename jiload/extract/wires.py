@@ -10,6 +10,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy import sparse
+from scipy.sparse import linalg
 
 from jiload import kit
 from jiload.extract.cells import ExtractError, check_log, job_count, run_script
@@ -26,7 +28,10 @@ LAYERS = {
 # lengths in um
 FIT_LENGTHS    = (10, 20, 50, 100, 200, 500, 1000)
 UNSEEN_LENGTHS = (30, 300, 700)
-TAP_PITCH      = 10.0
+
+# Taps split Magic's resistance network finely, so that the extracted wire
+# is a reference for the 10 um ladder of the playback and not its twin.
+TAP_PITCH      = 1.0
 
 # end labels of every wire
 NEAR = "A"
@@ -50,9 +55,10 @@ class Wire:
 
 @dataclass
 class Network:
-    """Resistors between the named points of one wire, in ohms."""
+    """Resistors between the named points of one wire, in ohms, and where each point lies."""
     nodes: list
     resistors: list = field(default_factory=list)
+    locations: dict = field(default_factory=dict)
 
     def resistance(self, first, second):
         return resistance_between(self, first, second)
@@ -192,15 +198,22 @@ def read_network(path):
     """Resistor network of a Magic .res.ext file, in ohms."""
     rscale = None
     nodes = []
+    locations = {}
     resistors = []
     for number, words in _statements(path, "resistance extraction"):
         keyword = words[0]
         if keyword == "scale":
             rscale = _scale(words, path, number)[0]
         elif keyword == "rnode":
-            if len(words) != 7:
+            # rnode NAME R C X Y TYPE, the location in Magic's internal units
+            try:
+                location = (int(words[4]), int(words[5]))
+            except (IndexError, ValueError):
+                raise ExtractError(f"{path} line {number}: unparsed rnode line") from None
+            if len(words) != 7 or words[1] in nodes:
                 raise ExtractError(f"{path} line {number}: unparsed rnode line")
             nodes.append(words[1])
+            locations[words[1]] = location
         elif keyword == "resist":
             if len(words) != 4 or rscale is None:
                 raise ExtractError(f"{path} line {number}: unparsed resist line")
@@ -222,7 +235,7 @@ def read_network(path):
         for name in (first, second):
             if name not in nodes:
                 raise ExtractError(f"{path}: resistor end {name} has no rnode line")
-    return Network(nodes, resistors)
+    return Network(nodes, resistors, locations)
 
 
 def resistance_between(network, first, second):
@@ -233,29 +246,43 @@ def resistance_between(network, first, second):
     if first == second:
         raise ExtractError("resistance between a node and itself")
 
-    index = {name: position for position, name in enumerate(network.nodes)}
+    # a path must join the two nodes before the equations are solved
+    reached = {first}
+    frontier = [first]
+    neighbours = {}
+    for one, other, _ in network.resistors:
+        neighbours.setdefault(one, []).append(other)
+        neighbours.setdefault(other, []).append(one)
+    while frontier:
+        for name in neighbours.get(frontier.pop(), []):
+            if name not in reached:
+                reached.add(name)
+                frontier.append(name)
+    if second not in reached:
+        raise ExtractError(f"no resistive path from {first} to {second}")
+
+    # nodes off that path carry no current
+    names = [name for name in network.nodes if name in reached]
+    index = {name: position for position, name in enumerate(names)}
     size = len(index)
-    conductance = np.zeros((size, size))
+    rows, columns, values = [], [], []
     for one, other, ohms in network.resistors:
-        i, j = index[one], index[other]
-        if i == j:
+        if one not in index or one == other:
             continue
-        conductance[i, i] += 1.0 / ohms
-        conductance[j, j] += 1.0 / ohms
-        conductance[i, j] -= 1.0 / ohms
-        conductance[j, i] -= 1.0 / ohms
+        i, j = index[one], index[other]
+        rows += [i, j, i, j]
+        columns += [i, j, j, i]
+        values += [1.0 / ohms, 1.0 / ohms, -1.0 / ohms, -1.0 / ohms]
+    conductance = sparse.csr_matrix((values, (rows, columns)), shape=(size, size))
 
     # ground the first node, drive one ampere into the second
-    keep = [position for position in range(size) if position != index[first]]
-    reduced = conductance[np.ix_(keep, keep)]
+    keep = np.array([position for position in range(size) if position != index[first]])
+    reduced = conductance[keep][:, keep].tocsc()
     current = np.zeros(len(keep))
-    current[keep.index(index[second])] = 1.0
-    try:
-        voltage = np.linalg.solve(reduced, current)
-    except np.linalg.LinAlgError:
-        raise ExtractError(f"no resistive path from {first} to {second}") from None
-    ohms = float(voltage[keep.index(index[second])])
-    if not (math.isfinite(ohms) and ohms > 0.0) or np.linalg.cond(reduced) > 1e12:
+    target = int(np.searchsorted(keep, index[second]))
+    current[target] = 1.0
+    ohms = float(np.atleast_1d(linalg.spsolve(reduced, current))[target])
+    if not (math.isfinite(ohms) and ohms > 0.0):
         raise ExtractError(f"no resistive path from {first} to {second}")
     return ohms
 

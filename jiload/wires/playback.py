@@ -83,13 +83,39 @@ def ladder(resistance, capacitance, length, segment=SEGMENT):
     return spread(resistors, capacitance, names[0], names[-1])
 
 
-def extracted(network, capacitance, near="A", far="B"):
-    """Magic's resistor network with its extracted capacitance spread over the nodes.
+def extracted(network, capacitance, length, width, near="A", far="B"):
+    """Magic's resistor network with its extracted capacitance placed by node location.
 
-    Magic writes every node of its resistance extraction with no capacitance, so the
-    net's capacitance is spread by the wire each node holds.
+    Magic writes every node of its resistance extraction with no capacitance,
+    so each label node takes the wire from halfway to its neighbours (to the
+    wire's end for the end labels). Locations are Magic's lower-left label
+    corners, scaled so that the near and far labels sit where they were drawn.
     """
-    return spread(network.resistors, capacitance, near, far)
+    if not capacitance > 0.0:
+        raise PlaybackError("the network has no capacitance")
+    locations = network.locations
+    for name in set(network.nodes) | {near, far}:
+        if name not in locations:
+            raise PlaybackError(f"node {name} has no location")
+    if len({y for _, y in locations.values()}) != 1:
+        raise PlaybackError("the label nodes do not lie on one straight wire")
+    origin, end = locations[near][0], locations[far][0]
+    if not end > origin:
+        raise PlaybackError(f"far node {far} does not lie past near node {near}")
+
+    scale = (length - width) / (end - origin)
+    centre = {name: (x - origin) * scale + width / 2.0 for name, (x, _) in locations.items()}
+    order = sorted(centre, key=centre.get)
+    if order[0] != near or order[-1] != far:
+        raise PlaybackError(f"a node lies outside the wire from {near} to {far}")
+    points = [centre[name] for name in order]
+    if any(second <= first for first, second in zip(points, points[1:])):
+        raise PlaybackError("two label nodes share a location")
+
+    bounds = [0.0] + [(first + second) / 2.0 for first, second in zip(points, points[1:])] + [length]
+    capacitors = {name: capacitance * (bounds[index + 1] - bounds[index]) / length
+                  for index, name in enumerate(order)}
+    return RC(list(network.resistors), capacitors, near, far)
 
 
 def node_name(name, rc):

@@ -76,7 +76,7 @@ def playback_figures(layer, results, resistance, capacitance, session):
     wire = matches[0]
     length = wire.wire.length
 
-    network = playback.extracted(wire.network, wire.capacitance_ff,
+    network = playback.extracted(wire.network, wire.capacitance_ff, length, wire.wire.width,
                                  extraction.NEAR, extraction.FAR)
     fitted = playback.ladder(resistance(length), capacitance(length), length)
     reference = playback.simulate(network, f"{wire.wire.name} extracted", session)
@@ -142,7 +142,8 @@ def markdown(record):
         "",
         "These wires were extracted like the others and kept out of the fit. The error is the "
         "fit's value less the extracted one, over the extracted one. The specification sets no "
-        "bound on it.",
+        "bound on it. Magic's model of a lone wire over field is linear in length, so this "
+        "table and the next check how its output is read and scaled, not the model itself.",
         "",
         "| layer | length (um) | R extracted (ohm) | R error | C extracted (fF) | C error |",
         "|---|---|---|---|---|---|",
@@ -180,8 +181,10 @@ def markdown(record):
         "",
         f"The {PLAYBACK_LENGTH:g} um wire of each layer was simulated twice in ngspice, driven by "
         f"a {playback.RAMP * 1e12:g} ps ramp through {playback.SOURCE_OHM / 1e3:g} kohm: once as "
-        "Magic's resistor network with the extracted capacitance spread over its nodes, and once "
-        f"as the fitted ladder in segments of at most {playback.SEGMENT:g} um. Delay is from the "
+        f"Magic's resistor network between labels every {extraction.TAP_PITCH:g} um, and once as "
+        f"the fitted ladder in segments of at most {playback.SEGMENT:g} um. Magic gives the "
+        "wire's capacitance as one lump, so the project places it on the label nodes by their "
+        "locations, each taking the wire halfway to its neighbours. Delay is from the "
         "source's 50% to the far end's 50%, slew is the far end's 20 to 80% time, and the ladder "
         f"must lie within {playback.BOUND_SHARE * 100:g}% or {playback.BOUND_FLOOR * 1e12:g} ps "
         "of the extracted network.",

@@ -14,7 +14,7 @@ R(L) = R0 + r L and C(L) = C0 + c L were fitted by least squares over the drawn 
 
 ## 2 Unseen lengths
 
-These wires were extracted like the others and kept out of the fit. The error is the fit's value less the extracted one, over the extracted one. The specification sets no bound on it.
+These wires were extracted like the others and kept out of the fit. The error is the fit's value less the extracted one, over the extracted one. The specification sets no bound on it. Magic's model of a lone wire over field is linear in length, so this table and the next check how its output is read and scaled, not the model itself.
 
 | layer | length (um) | R extracted (ohm) | R error | C extracted (fF) | C error |
 |---|---|---|---|---|---|
@@ -40,10 +40,10 @@ The hand values come from the extract section of `sky130A.tech` (style ngspice d
 
 ## 4 Playback
 
-The 700 um wire of each layer was simulated twice in ngspice, driven by a 20 ps ramp through 1 kohm: once as Magic's resistor network with the extracted capacitance spread over its nodes, and once as the fitted ladder in segments of at most 10 um. Delay is from the source's 50% to the far end's 50%, slew is the far end's 20 to 80% time, and the ladder must lie within 5% or 2 ps of the extracted network.
+The 700 um wire of each layer was simulated twice in ngspice, driven by a 20 ps ramp through 1 kohm: once as Magic's resistor network between labels every 1 um, and once as the fitted ladder in segments of at most 10 um. Magic gives the wire's capacitance as one lump, so the project places it on the label nodes by their locations, each taking the wire halfway to its neighbours. Delay is from the source's 50% to the far end's 50%, slew is the far end's 20 to 80% time, and the ladder must lie within 5% or 2 ps of the extracted network.
 
 | layer | delay extracted (ps) | delay ladder (ps) | difference | slew extracted (ps) | slew ladder (ps) | difference | result |
 |---|---|---|---|---|---|---|---|
-| li1 | 1271.67 | 1271.67 | 0.000% | 1899.21 | 1899.21 | 0.000% | pass |
-| met1 | 56.06 | 56.06 | 0.000% | 100.05 | 100.05 | 0.000% | pass |
-| met2 | 51.61 | 51.61 | 0.000% | 92.05 | 92.05 | 0.000% | pass |
+| li1 | 1271.67 | 1271.67 | 0.000% | 1899.12 | 1899.21 | +0.005% | pass |
+| met1 | 56.06 | 56.06 | 0.000% | 100.05 | 100.05 | +0.001% | pass |
+| met2 | 51.61 | 51.61 | 0.000% | 92.05 | 92.05 | +0.001% | pass |
