@@ -44,6 +44,9 @@ def layer_figures(layer, results, tech_path):
         "c_af_per_um":     c_af_per_um,
         "r0_ohm":          resistance.intercept,
         "c0_ff":           capacitance.intercept,
+        "residuals": [{"length_um": length, "r_ohm": r_residual, "c_ff": c_residual}
+                      for length, r_residual, c_residual
+                      in zip(lengths, resistance.residuals, capacitance.residuals)],
         "residual_r":      dict(zip(("length_um", "ohm", "share"), resistance.largest_residual())),
         "residual_c":      dict(zip(("length_um", "ff", "share"), capacitance.largest_residual())),
         "unseen": [
