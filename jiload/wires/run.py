@@ -66,8 +66,8 @@ def layer_figures(layer, results, tech_path):
             "c_difference":    techfile.hand_difference(c_af_per_um, hand.c_af_per_um),
         },
     }
-    figures["hand"]["passed"] = (abs(figures["hand"]["r_difference"]) <= techfile.HAND_BOUND
-                                 and abs(figures["hand"]["c_difference"]) <= techfile.HAND_BOUND)
+    figures["hand"]["passed"] = (techfile.within_hand_bound(resistance.slope, hand.r_ohm_per_um)
+                                 and techfile.within_hand_bound(c_af_per_um, hand.c_af_per_um))
     return figures, resistance, capacitance
 
 
