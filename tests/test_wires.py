@@ -157,6 +157,7 @@ def test_recorded_extraction_reads():
     ("garbled.res.ext", "unparsed resistance"),
     ("short_line.res.ext", "unparsed resist line"),
     ("zero.res.ext", "not positive"),
+    ("stray_line.res.ext", "line 43: unparsed line 'port A 1"),
     ("missing.res.ext", "is missing"),
 ])
 def test_broken_resistance_extraction_fails(name, message):

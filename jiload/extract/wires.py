@@ -229,7 +229,7 @@ def read_network(path):
         elif keyword in ("killnode", "fet", "device"):
             raise ExtractError(f"{path} line {number}: a lone wire has no {keyword} line")
         else:
-            raise ExtractError(f"{path} line {number}: unparsed line {line!r}")
+            raise ExtractError(f"{path} line {number}: unparsed line {' '.join(words)!r}")
 
     for first, second, _ in resistors:
         for name in (first, second):
@@ -261,7 +261,7 @@ def resistance_between(network, first, second):
     if second not in reached:
         raise ExtractError(f"no resistive path from {first} to {second}")
 
-    # nodes off that path carry no current
+    # nodes not joined to the first carry no current
     names = [name for name in network.nodes if name in reached]
     index = {name: position for position, name in enumerate(names)}
     size = len(index)

@@ -161,8 +161,8 @@ def markdown(record):
         "",
         "## 3 Hand calculation",
         "",
-        f"The hand values come from the extract section of `{record['tech']}` (style "
-        f"{techfile.VARIANT[1:-1] or 'ngspice'} default variant): r is the sheet resistance over "
+        f"The hand values come from the extract section of `{record['tech']}`, read for the "
+        "default variant of its first style. r is the sheet resistance over "
         "the width, and c is the area capacitance times the width plus two perimeter "
         f"capacitances. Each fitted value must lie within {techfile.HAND_BOUND * 100:g}% of its "
         "hand value.",

@@ -30,7 +30,7 @@ These wires were extracted like the others and kept out of the fit. The error is
 
 ## 3 Hand calculation
 
-The hand values come from the extract section of `sky130A.tech` (style ngspice default variant): r is the sheet resistance over the width, and c is the area capacitance times the width plus two perimeter capacitances. Each fitted value must lie within 2% of its hand value.
+The hand values come from the extract section of `sky130A.tech`, read for the default variant of its first style. r is the sheet resistance over the width, and c is the area capacitance times the width plus two perimeter capacitances. Each fitted value must lie within 2% of its hand value.
 
 | layer | sheet (mohm/sq) | area (aF/um2) | perimeter (aF/um) | r hand (ohm/um) | r difference | c hand (aF/um) | c difference | result |
 |---|---|---|---|---|---|---|---|---|
