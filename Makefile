@@ -13,9 +13,9 @@ export JILOAD_JOBS
 LIBERTY     = build/lib/jiload__$(CORNER).lib
 
 .PHONY: all test unit cells models lib mapcheck signoff bench publish clean \
-        wires placement wireload dcalc study paths sizing
+        wires placement wireload roundtrip dcalc study paths sizing
 
-all: cells wires lib mapcheck signoff
+all: cells wires placement wireload lib roundtrip mapcheck signoff
 
 # python environment, made on first use
 $(JILOAD):
@@ -32,8 +32,17 @@ models: | $(JILOAD)
 wires: | $(JILOAD)
 	$(JILOAD) wires
 
-lib: cells models
+placement: | $(JILOAD)
+	$(JILOAD) placement
+
+wireload: wires placement
+	$(JILOAD) wireload
+
+lib: cells models wireload
 	$(JILOAD) lib --corner $(CORNER)
+
+roundtrip: lib
+	$(JILOAD) roundtrip
 
 mapcheck: lib
 	$(JILOAD) mapcheck --liberty $(LIBERTY)
@@ -42,7 +51,7 @@ signoff: lib
 	signoff run signoff/jiload.toml
 
 # steps that later releases build
-placement wireload dcalc study paths sizing: | $(JILOAD)
+dcalc study paths sizing: | $(JILOAD)
 	$(JILOAD) $@
 
 # checks
@@ -50,7 +59,7 @@ unit: | $(JILOAD)
 	$(PYTHON) -m pytest -q tests
 
 test: unit
-	$(MAKE) cells wires lib mapcheck
+	$(MAKE) cells wires placement wireload lib roundtrip mapcheck
 	diff -u reports/wires.md build/wires/wires.md
 	signoff run signoff/jiload.toml
 
@@ -63,6 +72,7 @@ publish:
 	cp build/lib/characterisation.md reports/characterisation_$(CORNER).md
 	cp build/mapcheck/report.txt reports/mapcheck_$(CORNER).txt
 	cp build/wires/wires.md reports/wires.md
+	cp build/wireload/wireload.md reports/wireload.md
 
 clean:
 	rm -rf build

@@ -50,8 +50,10 @@ belongs to the part named in parentheses, which a later issue builds.
        ``report_net`` at 0.6885 fF of wire instead of 3.1 fF.
      - high
      - One OpenSTA process per wire_load group.
-     - Not yet written (OpenSTA runs). Parity run with one process per group,
-       and a test that two groups give different wire capacitance.
+     - The wire-load round trip (``jiload roundtrip``) runs one ``sta``
+       process per group, and ``tests/test_roundtrip.py`` checks that two
+       groups in two processes give different wire capacitance. The parity
+       run is not yet written (delay calculator).
    * - DR-3 OpenSTA's wire delay and driver slew are not plain Elmore and
        table slew
      - buf_8 drives one buf_8 over 23.27 um at 0.0745 kohm/um. OpenSTA gives
@@ -106,9 +108,9 @@ belongs to the part named in parentheses, which a later issue builds.
      - Fanouts are chosen by a fixed rule after the table is built, every
        band has unseen nets, CI runs every unseen net (about 72), and
        percentiles need at least five placed nets.
-     - Not yet written (early-estimate study). Test of the rule on tables
-       ending at 5, 6 and 8, and a test that a fanout with four nets is
-       listed, not computed.
+     - ``tests/test_wireload.py`` (a fanout with four nets is listed and not
+       averaged, one with five is averaged). The test of the rule on tables
+       ending at 5, 6 and 8 is not yet written (early-estimate study).
    * - DR-8 The flip-flop chain lost half its clock edges on each run
      - dfxtp_1 at fanout 2 on met2 with D toggling. Four clock rises give two
        Q rises, the next run has two clock rises and one Q rise, and from the
@@ -126,9 +128,11 @@ belongs to the part named in parentheses, which a later issue builds.
      - high
      - The fault is planted in the Liberty's wire_load writer, and the round
        trip, bench and study take every length from ``wireload.json``.
-     - Not yet written (Liberty wire_load writer). The ``[[fault]]`` entry,
-       which must turn the round trip's highest-fanout item from pass to
-       fail.
+     - The ``[[fault]]`` entry ``swap_fanout_index`` in
+       ``signoff/jiload.toml``, whose patch swaps index and value in the
+       Liberty writer's fanout_length lines and must make ``jiload
+       roundtrip`` miss on the highest-fanout net. ``tests/test_roundtrip.py``
+       plants the same swap and checks the miss.
    * - DR-10 Setup and hold bisection assumed its bracket
      - The kit's dfxtp_1 hold of D falling changes sign across its grid
        (7 of 9 points negative). A positive-only bracket holds no root, and
@@ -394,7 +398,9 @@ reported the findings that Table 4 sums up, one row per reviewed change.
        the capacitance placement is the project's, and that the closed-form
        checks test reading and units. The source stays at the 1 kohm of the
        specification. The units go into the Liberty with the wire-load
-       groups, whose round trip is not built yet (``flow:wireload:round_trip``).
+       groups, which ``jiload roundtrip`` reads back through OpenSTA. That
+       round trip compares capacitance only, and its resistance half stands
+       in ``signoff/pending`` (``flow:wireload:roundtrip_resistance``).
      - ``tests/test_wires.py``: a li1 ladder with its capacitance at the far
        end fails the playback on delay and slew, the location placement is
        checked by hand on the recorded met1 20 um wire, and the met1 ladder

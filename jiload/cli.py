@@ -6,18 +6,21 @@ import argparse
 import importlib
 import sys
 
-# subcommand    module that serves it           help
+# subcommand     module that serves it           help
 COMMANDS = {
-    "cells":    ("jiload.extract.cells",        "extract the cells from their layouts with Magic"),
-    "models":   ("jiload.spice.models",         "write the short device-model include of a corner"),
-    "wires":    ("jiload.wires.run",            "extract straight wires and fit per-unit R and C"),
-    "lib":      ("jiload.characterize.run",     "characterise the cells and write the Liberty"),
-    "mapcheck": ("jiload.sta.mapcheck",         "map a small design on the written Liberty and time it"),
-    "bench":    ("jiload.spice.bench",          "measure the simulation throughput of the worker pool"),
+    "cells":     ("jiload.extract.cells",        "extract the cells from their layouts with Magic"),
+    "models":    ("jiload.spice.models",         "write the short device-model include of a corner"),
+    "wires":     ("jiload.wires.run",            "extract straight wires and fit per-unit R and C"),
+    "placement": ("jiload.wires.placement",      "place the designs and measure the fanout and length of every net"),
+    "wireload":  ("jiload.wires.wireload",       "build the fanout-length table and the per-layer wire loads"),
+    "lib":       ("jiload.characterize.run",     "characterise the cells and write the Liberty"),
+    "mapcheck":  ("jiload.sta.mapcheck",         "map a small design on the written Liberty and time it"),
+    "roundtrip": ("jiload.sta.roundtrip",        "read the wire_load groups back through OpenSTA"),
+    "bench":     ("jiload.spice.bench",          "measure the simulation throughput of the worker pool"),
 }
 
 # steps of the data flow that later issues build
-UNBUILT = ("placement", "wireload", "dcalc", "study", "paths", "sizing")
+UNBUILT = ("dcalc", "study", "paths", "sizing")
 
 
 def main(argv=None):

@@ -170,6 +170,165 @@ def test_default_max_transition_is_the_largest_input_limit(tmp_path, case):
 
 
 # ---------------------------------------------------------------------------
+# Wire loads
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def groups():
+    return load("wire_loads.json")["wire_loads"]
+
+
+def write_with_groups(tmp_path, case, groups, name="groups.lib"):
+    path = tmp_path / name
+    writer.write_library(path, corner(case["corner"]), case["cells"], wire_loads=groups)
+    return path
+
+
+def read_groups(path, tmp_path):
+    library = reader.read_liberty(path, cache_dir=tmp_path / "cache")
+    return {str(group.args[0]).strip('"'): group for group in library.get_groups("wire_load")}
+
+
+def test_wire_loads_read_back(tmp_path, case, groups):
+    read = read_groups(write_with_groups(tmp_path, case, groups), tmp_path)
+    assert list(read) == ["jiload_li1", "jiload_met1"]
+    for given in groups:
+        group = read[given["name"]]
+        for key in ("capacitance", "resistance", "slope"):
+            assert float(group[key]) == pytest.approx(given[key], rel=1e-7), key
+        assert float(group["area"]) == 0
+        entries = group.get_attributes("fanout_length")
+        assert [entry[0] for entry in entries] == [fanout for fanout, _ in given["fanout_length"]]
+        assert [float(entry[1]) for entry in entries] == pytest.approx(
+            [length for _, length in given["fanout_length"]], rel=1e-7)
+
+
+def test_wire_loads_are_written_in_the_units_given(tmp_path, case, groups):
+    groups[0].update(resistance=2.5, capacitance=0.75, slope=-1.25, fanout_length=[(3, 40.0)])
+    group = read_groups(write_with_groups(tmp_path, case, groups), tmp_path)["jiload_li1"]
+    assert (float(group["resistance"]), float(group["capacitance"])) == (2.5, 0.75)
+    assert float(group["slope"]) == -1.25
+    assert group.get_attributes("fanout_length") == [[3, 40.0]]
+
+
+def test_wire_loads_lie_between_header_and_templates(tmp_path, case, groups):
+    text = write_with_groups(tmp_path, case, groups).read_text()
+    supplies = text.index('voltage_map ("VNB"')
+    first_group = text.index('wire_load ("jiload_li1")')
+    assert supplies < first_group < text.index('wire_load ("jiload_met1")') < text.index("lu_table_template")
+    assert "default_wire_load" not in text
+
+
+def test_fanout_length_lines(tmp_path, case, groups):
+    assert writer._fanout_length_line("12", "3.500000") == "fanout_length (12, 3.500000);"
+    groups[0]["fanout_length"] = [(2, 5.5), (10, 120.25)]
+    text = write_with_groups(tmp_path, case, groups).read_text()
+    assert "fanout_length ( 2,   5.500000);" in text
+    assert "fanout_length (10, 120.250000);" in text
+
+
+def test_no_wire_loads_writes_no_group(written):
+    assert "wire_load" not in written.read_text()
+
+
+@pytest.mark.parametrize("change", [
+    lambda group: group["fanout_length"].__setitem__(0, [1, 0.0]),
+    lambda group: group["fanout_length"].__setitem__(0, [1, 0]),
+    lambda group: group.update(resistance=1e-12, capacitance=1e-12),
+    lambda group: group.update(slope=0.0),
+    lambda group: group.update(fanout_length=[[1, 6.75]]),
+])
+def test_wire_load_just_inside_a_limit_is_written(tmp_path, case, groups, change):
+    change(groups[0])
+    read = read_groups(write_with_groups(tmp_path, case, groups), tmp_path)
+    assert list(read) == ["jiload_li1", "jiload_met1"]
+
+
+def write_bad_groups(tmp_path, case, groups, message):
+    path = tmp_path / "bad.lib"
+    with pytest.raises(WriterError, match=message):
+        writer.write_library(path, corner(case["corner"]), case["cells"], wire_loads=groups)
+    assert not path.exists()
+    assert list(tmp_path.glob("*.tmp")) == []
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda group: group["fanout_length"].__setitem__(2, [3, -1e-9]),
+     r"wire_load jiload_met1 fanout_length entry 3: length is -1e-09, below 0"),
+    (lambda group: group["fanout_length"].__setitem__(2, [3, math.nan]),
+     r"wire_load jiload_met1 fanout_length entry 3: length is nan"),
+    (lambda group: group["fanout_length"].__setitem__(2, [3, math.inf]),
+     r"wire_load jiload_met1 fanout_length entry 3: length is inf"),
+    (lambda group: group["fanout_length"].__setitem__(2, [3, "19.8"]),
+     r"wire_load jiload_met1 fanout_length entry 3: length is not a number"),
+    (lambda group: group["fanout_length"].reverse(),
+     r"wire_load jiload_met1: fanout_length entry 2 has fanout 4 after 6, so fanouts do not"),
+    (lambda group: group["fanout_length"].__setitem__(1, [3, 13.44]),
+     r"wire_load jiload_met1: fanout_length entry 3 has fanout 3 after 3, so fanouts do not"),
+    (lambda group: group["fanout_length"].__setitem__(1, [1, 13.44]),
+     r"wire_load jiload_met1: fanout_length entry 2 has fanout 1 after 1, so fanouts do not"),
+    (lambda group: group["fanout_length"].__setitem__(1, [2.5, 13.44]),
+     r"wire_load jiload_met1: fanout_length entry 2 has fanout 2.5, not a positive integer"),
+    (lambda group: group["fanout_length"].__setitem__(1, [2.0, 13.44]),
+     r"wire_load jiload_met1: fanout_length entry 2 has fanout 2.0, not a positive integer"),
+    (lambda group: group["fanout_length"].__setitem__(1, ["2", 13.44]),
+     r"wire_load jiload_met1: fanout_length entry 2 has fanout '2', not a positive integer"),
+    (lambda group: group["fanout_length"].__setitem__(0, [True, 6.75]),
+     r"wire_load jiload_met1: fanout_length entry 1 has fanout True, not a positive integer"),
+    (lambda group: group["fanout_length"].__setitem__(0, [0, 6.75]),
+     r"wire_load jiload_met1: fanout_length entry 1 has fanout 0, not a positive integer"),
+    (lambda group: group["fanout_length"].__setitem__(0, [1, 6.75, 2.0]),
+     r"wire_load jiload_met1: fanout_length entry 1 is not a \(fanout, length\) pair"),
+    (lambda group: group["fanout_length"].__setitem__(0, 1),
+     r"wire_load jiload_met1: fanout_length entry 1 is not a \(fanout, length\) pair"),
+    (lambda group: group.update(fanout_length=[]),
+     r"wire_load jiload_met1: fanout_length is empty"),
+    (lambda group: group.update(fanout_length=6.75),
+     r"wire_load jiload_met1: fanout_length is not a list"),
+    (lambda group: group.pop("fanout_length"),
+     r"wire_load jiload_met1: missing fanout_length"),
+    (lambda group: group.update(resistance=0.0),
+     r"wire_load jiload_met1: resistance is 0.0, not positive"),
+    (lambda group: group.update(resistance=-0.00089286),
+     r"wire_load jiload_met1: resistance is -0.00089286, not positive"),
+    (lambda group: group.update(resistance=math.inf),
+     r"wire_load jiload_met1: resistance is inf, not a finite number"),
+    (lambda group: group.update(capacitance=0.0),
+     r"wire_load jiload_met1: capacitance is 0.0, not positive"),
+    (lambda group: group.update(capacitance=math.nan),
+     r"wire_load jiload_met1: capacitance is nan, not a finite number"),
+    (lambda group: group.update(capacitance="8.4749e-05"),
+     r"wire_load jiload_met1: capacitance is not a number"),
+    (lambda group: group.pop("capacitance"),
+     r"wire_load jiload_met1: missing capacitance"),
+    (lambda group: group.update(slope=math.nan),
+     r"wire_load jiload_met1: slope is nan, not a finite number"),
+    (lambda group: group.update(slope=-math.inf),
+     r"wire_load jiload_met1: slope is -inf, not a finite number"),
+    (lambda group: group.pop("slope"),
+     r"wire_load jiload_met1: missing slope"),
+    (lambda group: group.update(area=0.0),
+     r"wire_load jiload_met1: unknown key area"),
+    (lambda group: group.update(name="jiload met1"),
+     r"wire_load 'jiload met1': name is not a plain identifier"),
+    (lambda group: group.update(name="1met"),
+     r"wire_load '1met': name is not a plain identifier"),
+    (lambda group: group.update(name='jiload"met1'),
+     r"wire_load: name .* holds a quote"),
+    (lambda group: group.update(name="jiload_li1"),
+     r"wire_load jiload_li1 is given 2 times"),
+])
+def test_garbled_wire_load_fails_naming_group_and_field(tmp_path, case, groups, change, message):
+    change(groups[1])
+    write_bad_groups(tmp_path, case, groups, message)
+
+
+def test_wire_load_without_name_fails(tmp_path, case, groups):
+    groups[0].pop("name")
+    write_bad_groups(tmp_path, case, groups, r"wire_load: missing name")
+
+
+# ---------------------------------------------------------------------------
 # Read back by OpenSTA and Yosys
 # ---------------------------------------------------------------------------
 
@@ -214,6 +373,27 @@ def test_yosys_reads(tmp_path, case_name):
     problems, counts = yosys_read(path)
     assert problems == []
     assert counts == [str(len(given["cells"]))]
+
+
+def test_opensta_reads_wire_loads_without_warnings(tmp_path, case, groups):
+    problems, cells = opensta_read(tmp_path, write_with_groups(tmp_path, case, groups))
+    assert problems == []
+    assert cells == [DFXTP, NAND2]
+
+
+def test_yosys_reads_wire_loads(tmp_path, case, groups):
+    problems, counts = yosys_read(write_with_groups(tmp_path, case, groups))
+    assert problems == []
+    assert counts == ["2"]
+
+
+def test_opensta_check_catches_a_garbled_wire_load(tmp_path, case, groups):
+    text = write_with_groups(tmp_path, case, groups).read_text()
+    assert "        slope       : 6.200000;\n" in text
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text.replace("        slope       : 6.200000;\n", "        slope       : ;\n", 1))
+    problems, _ = opensta_read(tmp_path, garbled)
+    assert problems != []
 
 
 @pytest.mark.parametrize("old, new", [

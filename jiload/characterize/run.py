@@ -17,6 +17,7 @@ from jiload.extract.cells import lef_sizes
 from jiload.liberty import reader, writer
 from jiload.pending import pending_rows
 from jiload.spice import models, pool
+from jiload.wires import wireload as wireload_table
 
 SIGNOFF_CORNER = {"tt_025C_1v80": "tt", "ss_n40C_1v60": "ss", "ff_n40C_1v95": "ff"}
 
@@ -177,11 +178,18 @@ def add_arguments(parser):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--kit", default="sky130A")
     parser.add_argument("--passes", type=int, default=refine.PASSES)
+    parser.add_argument("--wireload", default="build/wireload/wireload.json",
+                        help="fanout-length table and per-layer loads for the wire_load groups")
 
 
 def run(args):
     started = time.perf_counter()
     corner = find_corner(args.corner)
+    try:
+        wire_loads = wireload_table.liberty_groups(wireload_table.load(args.wireload))
+    except wireload_table.WireloadError as error:
+        print(f"jiload lib: {error}", file=sys.stderr)
+        return 1
     full_names = [kit.full_name(cell) for cell in args.cells]
     library = reader.read_liberty(kit.kit_liberty(corner, args.kit))
     settings = reader.library_settings(library)
@@ -233,7 +241,7 @@ def run(args):
     written = [cell for cell in sweeps if cell.cell in caps]
     cells = [liberty_cell(specs[cell.cell], cell, caps[cell.cell]) for cell in written]
     lib_path = out / f"jiload__{corner.name}.lib"
-    writer.write_library(lib_path, corner, cells,
+    writer.write_library(lib_path, corner, cells, wire_loads=wire_loads,
                          command=f"jiload lib --corner {corner.name}")
 
     states = {kit.short_name(cell.cell): {arc.name: timing.winners(arc) for arc in cell.arcs}

@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import math
+import numbers
 import os
+import re
 import tempfile
 from pathlib import Path
 
@@ -45,6 +47,8 @@ VARIABLES = {
 
 # supply       voltage as a fraction of vdd
 SUPPLIES = {"VPWR": 1.0, "VGND": 0.0, "VPB": 1.0, "VNB": 0.0}
+
+IDENTIFIER = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
 class WriterError(ValueError):
@@ -122,7 +126,7 @@ class _Lines:
 # Library
 # ---------------------------------------------------------------------------
 
-def write_library(path, corner, cells, name=None, command="jiload lib"):
+def write_library(path, corner, cells, name=None, command="jiload lib", wire_loads=None):
     name = name or f"jiload__{corner.name}"
     cells = [_check_cell(cell) for cell in cells]
     if not cells:
@@ -131,6 +135,13 @@ def write_library(path, corner, cells, name=None, command="jiload lib"):
     for cell_name in names:
         if names.count(cell_name) > 1:
             raise WriterError(f"library {name}: cell {cell_name} is given {names.count(cell_name)} times")
+
+    wire_loads = [_check_wire_load(group) for group in wire_loads or ()]
+    group_names = [group["name"] for group in wire_loads]
+    for group_name in group_names:
+        if group_names.count(group_name) > 1:
+            raise WriterError(f"library {name}: wire_load {group_name} is given "
+                              f"{group_names.count(group_name)} times")
 
     transitions = [pin["max_transition"] for cell in cells for pin in cell["pins"]
                    if pin["direction"] == "input" and "max_transition" in pin]
@@ -151,6 +162,7 @@ def write_library(path, corner, cells, name=None, command="jiload lib"):
     out.add("/* Do not edit. The file is written again by that command. */")
     out.open(f"library ({_quote(name)})")
     _header(out, corner, max(transitions))
+    _wire_loads(out, wire_loads)
     _templates(out, templates)
     for cell in cells:
         out.add()
@@ -220,6 +232,29 @@ def _header(out, corner, default_max_transition):
     # supplies
     for supply, fraction in SUPPLIES.items():
         out.add(f"voltage_map ({_quote(supply)}, {format_numbers([fraction * vdd])[0].strip()});")
+
+
+def _wire_loads(out, groups):
+    # default_wire_load is left out on purpose. The sign-off tool must time
+    # the cells without a wire load unless its script names one.
+    for group in groups:
+        out.add()
+        out.open(f"wire_load ({_quote(group['name'])})")
+        out.attributes([
+            ("capacitance", format_numbers([group["capacitance"]])[0]),
+            ("resistance",  format_numbers([group["resistance"]])[0]),
+            ("area",        "0"),
+            ("slope",       format_numbers([group["slope"]])[0]),
+        ])
+        fanouts, lengths = zip(*group["fanout_length"])
+        width = len(str(max(fanouts)))
+        for fanout, length in zip(fanouts, format_numbers(lengths)):
+            out.add(_fanout_length_line(str(fanout).rjust(width), length))
+        out.close()
+
+
+def _fanout_length_line(fanout, length):
+    return f"fanout_length ({fanout}, {length});"
 
 
 def _templates(out, templates):
@@ -435,6 +470,44 @@ def _check_arc(arc, where):
     for table in known:
         if table in arc:
             checked["tables"][table] = _check_table(arc, table, kind, f"{where} table {table}")
+    return checked
+
+
+WIRE_LOAD_KEYS = {"name", "resistance", "capacitance", "slope", "fanout_length"}
+
+
+def _check_wire_load(group):
+    name = _require(group, "name", "wire_load")
+    if not isinstance(name, str) or not IDENTIFIER.match(name):
+        raise WriterError(f"wire_load {name!r}: name is not a plain identifier")
+    where = f"wire_load {name}"
+    _known(group, WIRE_LOAD_KEYS, where)
+
+    checked = {"name": name}
+    for key in ("resistance", "capacitance"):
+        checked[key] = _number(_require(group, key, where), where, key)
+        if checked[key] <= 0:
+            raise WriterError(f"{where}: {key} is {checked[key]}, not positive")
+    checked["slope"] = _number(_require(group, "slope", where), where, "slope")
+
+    entries = _require(group, "fanout_length", where)
+    if isinstance(entries, (str, bytes)) or not hasattr(entries, "__iter__"):
+        raise WriterError(f"{where}: fanout_length is not a list of (fanout, length) pairs")
+    checked["fanout_length"] = []
+    for number, entry in enumerate(entries, 1):
+        if isinstance(entry, (str, bytes)) or not hasattr(entry, "__len__") or len(entry) != 2:
+            raise WriterError(f"{where}: fanout_length entry {number} is not a (fanout, length) pair")
+        fanout, length = entry
+        if isinstance(fanout, bool) or not isinstance(fanout, numbers.Integral) or fanout < 1:
+            raise WriterError(f"{where}: fanout_length entry {number} has fanout {fanout!r}, "
+                              "not a positive integer")
+        length = _number(length, f"{where} fanout_length entry {number}", "length", 0.0)
+        if checked["fanout_length"] and fanout <= checked["fanout_length"][-1][0]:
+            raise WriterError(f"{where}: fanout_length entry {number} has fanout {fanout} after "
+                              f"{checked['fanout_length'][-1][0]}, so fanouts do not strictly ascend")
+        checked["fanout_length"].append((int(fanout), length))
+    if not checked["fanout_length"]:
+        raise WriterError(f"{where}: fanout_length is empty")
     return checked
 
 

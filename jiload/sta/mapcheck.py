@@ -301,7 +301,12 @@ def run_sta(liberty, netlist, top, out):
         "LIBERTY": liberty, "NETLIST": netlist, "TOP": top,
     }, name=TIME_SCRIPT.name))
 
-    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=out,
+    return sta_script(sta, script, out, log)
+
+
+def sta_script(sta, script, folder, log):
+    """Output of one OpenSTA process on a Tcl script; a non-zero exit is an error."""
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
                             env=tool_environment(), stdout=subprocess.PIPE,
                             stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)

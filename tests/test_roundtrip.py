@@ -1,0 +1,288 @@
+# ---------------------------------------------------------------------------
+# test_roundtrip.py  Wire loads read back through OpenSTA
+# ---------------------------------------------------------------------------
+
+import json
+import re
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from jiload import cli
+from jiload.corners import corner
+from jiload.liberty import reader, writer
+from jiload.sta import roundtrip as rt
+from jiload.sta.roundtrip import RoundtripError
+from jiload.wires import wireload
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "roundtrip"
+WIRELOAD = CASES / "wireload.json"
+COMMITTED = ROOT / "lib" / "jiload__tt_025C_1v80.lib"
+
+GROUP = "jiload_met1"
+FANOUTS = [1, 2, 3, 4, 6, 12]
+
+
+def recorded_log():
+    return (CASES / "sta_met1.log").read_text()
+
+
+# ---------------------------------------------------------------------------
+# Test netlist
+# ---------------------------------------------------------------------------
+
+INSTANCE = re.compile(r"^  (\S+) (\S+) \(\.A\((\S+)\), \.(X|Y)\((\S*)\)\);$")
+
+
+def test_netlist_fanouts_are_the_table_and_twice_its_last():
+    assert rt.netlist_fanouts(wireload.load(WIRELOAD)) == FANOUTS
+
+
+def test_netlist_nets_have_exactly_their_fanout():
+    text = rt.netlist(FANOUTS)
+    instances = [INSTANCE.match(line) for line in text.splitlines() if line.startswith("  sky130")]
+    assert all(instances)
+    names = [match.group(2) for match in instances]
+    assert len(names) == len(set(names))
+
+    drivers = Counter(match.group(5) for match in instances if match.group(1) == rt.DRIVER)
+    loads = Counter(match.group(3) for match in instances if match.group(1) == rt.LOAD)
+    inputs = {match.group(3) for match in instances if match.group(1) == rt.DRIVER}
+    outputs = {match.group(5) for match in instances if match.group(1) == rt.LOAD}
+    assert drivers == {f"fanout_{fanout}": 1 for fanout in FANOUTS}
+    assert loads == {f"fanout_{fanout}": fanout for fanout in FANOUTS}
+    assert inputs == {"in"} and outputs == {""}
+    assert text.startswith("module roundtrip (in);\n  input in;\n")
+
+
+# ---------------------------------------------------------------------------
+# OpenSTA log
+# ---------------------------------------------------------------------------
+
+def test_recorded_log_reads():
+    reports = rt.read_log(recorded_log(), GROUP, FANOUTS)
+    assert list(reports) == [f"fanout_{fanout}" for fanout in FANOUTS]
+    first = reports["fanout_1"]
+    assert (first.low_ff, first.high_ff, first.drivers, first.loads) == (0.572056, 0.572056, 1, 1)
+    assert (reports["fanout_2"].low_ff, reports["fanout_2"].high_ff) == (1.139026, 1.139027)
+    assert reports["fanout_12"].loads == 12 and len(reports["fanout_12"].load_pins) == 12
+
+
+def test_unit_is_read_from_the_log():
+    text = recorded_log().replace(" capacitance 1fF\n", " capacitance 1pF\n")
+    reports = rt.read_log(text, GROUP, FANOUTS)
+    assert reports["fanout_1"].low_ff == pytest.approx(572.056, rel=1e-12)
+
+
+WIRE_1 = " Wire capacitance: 0.572056\n"
+NET_1 = "==== roundtrip net fanout_1\n"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (WIRE_1, "", "jiload_met1 net fanout_1: report_net gives no wire capacitance lines"),
+    (WIRE_1, WIRE_1 + WIRE_1, "jiload_met1 net fanout_1: report_net gives 2 wire capacitance lines"),
+    (WIRE_1, " Wire capacitance: 0.57x056\n", "jiload_met1 net fanout_1: report_net: cannot read"),
+    (WIRE_1, " Wire capacitance: nan\n", "jiload_met1 net fanout_1: report_net: cannot read"),
+    (WIRE_1, " Wire capacitance:\n", "jiload_met1 net fanout_1: report_net: cannot read"),
+    (WIRE_1, " Wire capacitance: -0.572056\n", "jiload_met1 net fanout_1: report_net: cannot read"),
+    (WIRE_1, WIRE_1 + " Wire load: 0.5\n", "jiload_met1 net fanout_1: report_net: cannot read 'Wire load: 0.5'"),
+    (" Number of loads: 1\n", " Number of loads: 2\n",
+     r"jiload_met1 net fanout_1: OpenSTA counts 1 driver\(s\) and 2 loads"),
+    (" Number of loads: 1\n", "", "jiload_met1 net fanout_1: report_net gives no number of loads"),
+    (" Number of drivers: 1\n", " Number of drivers: 2\n",
+     r"jiload_met1 net fanout_1: OpenSTA counts 2 driver\(s\)"),
+    ("Net fanout_1\n", "Net fanout_2\n", "jiload_met1 net fanout_1: report_net names fanout_2"),
+    (NET_1, "", "jiload_met1: report_units: cannot read 'Net fanout_1'"),
+    (" capacitance 1fF\n", "", "jiload_met1: report_units gives 0 capacitance units"),
+    (" capacitance 1fF\n", " capacitance 1fV\n", "jiload_met1: report_units: capacitance unit '1fV'"),
+    ("==== roundtrip done\n", "", "jiload_met1: OpenSTA log ends before the end of the script"),
+    ("==== roundtrip units\n", "", "jiload_met1: OpenSTA printed 'time 1ns' outside the reports"),
+    ("==== roundtrip net fanout_12\n", "==== roundtrip net fanout_13\n",
+     "jiload_met1 net fanout_12: OpenSTA log has no report of the net"),
+    (NET_1, "Warning: wl.lib line 40, wire_load slope is ignored.\n" + NET_1,
+     "jiload_met1: OpenSTA: Warning: wl.lib line 40"),
+])
+def test_garbled_log_fails_naming_group_and_net(old, new, message):
+    text = recorded_log()
+    assert old in text
+    with pytest.raises(RoundtripError, match=message):
+        rt.read_log(text.replace(old, new, 1), GROUP, FANOUTS)
+
+
+def test_empty_log_fails():
+    with pytest.raises(RoundtripError, match="ends before the end of the script"):
+        rt.read_log("", GROUP, FANOUTS)
+
+
+def test_report_of_an_unasked_net_fails():
+    with pytest.raises(RoundtripError, match="report of fanout_12, which is no test net"):
+        rt.read_log(recorded_log(), GROUP, FANOUTS[:-1])
+
+
+# ---------------------------------------------------------------------------
+# Comparison
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("share, passed", [
+    (+0.0049, True), (-0.0049, True), (+0.0051, False), (-0.0051, False), (0.0, True),
+])
+def test_bound_on_both_sides(share, passed):
+    expected = 3.271311
+    figure = expected * (1 + share)
+    value, difference, result = rt.verdict(expected, figure, figure)
+    assert value == figure and result is passed
+    assert difference == pytest.approx(share, abs=1e-12)
+
+
+@pytest.mark.parametrize("low, high, worst", [
+    (1.990, 2.001, 1.990),
+    (1.999, 2.020, 2.020),
+])
+def test_range_end_farther_from_expected_is_compared(low, high, worst):
+    value, _, passed = rt.verdict(2.0, low, high)
+    assert value == worst and not passed
+
+
+@pytest.mark.parametrize("low, high, passed", [
+    (1.9950, 2.0102, False), (1.9898, 2.0050, False),
+    (1.9950, 2.0098, True),  (1.9902, 2.0050, True),
+])
+def test_range_is_judged_by_its_worse_end(low, high, passed):
+    assert rt.verdict(2.0, low, high)[2] is passed
+
+
+@pytest.mark.parametrize("low, high, passed", [
+    (0.0, 0.0, True), (0.0, 1e-6, False), (1e-6, 1e-6, False),
+])
+def test_zero_expected(low, high, passed):
+    value, difference, result = rt.verdict(0.0, low, high)
+    assert difference is None and result is passed and value == high
+
+
+def miss_row(fanout, highest):
+    return {"group": GROUP, "net": f"fanout_{fanout}", "fanout": fanout, "highest": highest,
+            "sta_ff": 0.151256, "expected_ff": 6.423974, "difference": -0.976454, "passed": False}
+
+
+def test_miss_line_names_everything():
+    line = rt.miss_line(miss_row(12, True))
+    for part in (GROUP, "fanout_12", "fanout 12", "0.151256 fF", "6.423974 fF", "-97.64540%",
+                 "highest-fanout net"):
+        assert part in line
+    assert "highest-fanout" not in rt.miss_line(miss_row(6, False))
+
+
+def test_miss_line_of_zero_expected():
+    row = dict(miss_row(1, False), expected_ff=0.0, difference=None)
+    assert "difference n/a because zero is expected" in rt.miss_line(row)
+
+
+# ---------------------------------------------------------------------------
+# Whole check with OpenSTA
+# ---------------------------------------------------------------------------
+
+def small_library(path, cache_dir, groups):
+    """Buffer and inverter of the committed Liberty, without timing, plus the groups."""
+    library = reader.read_liberty(COMMITTED, cache_dir=cache_dir)
+    cells = [{"name": cell,
+              "area": reader.cell_area(library, cell),
+              "pg_pins": reader.cell_pg_pins(library, cell),
+              "pins": reader.cell_pins(library, cell)}
+             for cell in (rt.DRIVER, rt.LOAD)]
+    return writer.write_library(path, corner("tt_025C_1v80"), cells, wire_loads=groups,
+                                command="pytest roundtrip")
+
+
+@pytest.fixture
+def groups():
+    return wireload.liberty_groups(wireload.load(WIRELOAD))
+
+
+@pytest.fixture
+def work(tmp_path, monkeypatch):
+    # The Liberty cache goes below the working folder, so move it off the project.
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def roundtrip_cli(liberty, out, capsys):
+    code = cli.main(["roundtrip", "--liberty", str(liberty), "--wireload", str(WIRELOAD),
+                     "--out", str(out)])
+    return code, capsys.readouterr()
+
+
+def test_written_groups_come_back_from_opensta(work, groups, capsys):
+    liberty = small_library(work / "small.lib", work / "cache", groups)
+    code, printed = roundtrip_cli(liberty, work / "out", capsys)
+    assert code == 0, printed.err
+    assert printed.err == ""
+
+    record = json.loads((work / "out" / "roundtrip.json").read_text())
+    assert record["passed"] and record["library"] == "jiload__tt_025C_1v80"
+    rows = record["nets"]
+    assert [(row["group"], row["fanout"]) for row in rows] == [
+        (group, fanout) for group in ("jiload_li1", "jiload_met1", "jiload_met2") for fanout in FANOUTS]
+    for row in rows:
+        assert row["passed"] and abs(row["difference"]) <= rt.BOUND
+        assert row["sta_ff"] > 0
+    assert "jiload_met2  fanout_12" in printed.out
+    assert (work / "out" / "roundtrip" / "roundtrip.v").is_file()
+
+
+def test_groups_in_their_own_processes_differ(work, groups, capsys):
+    liberty = small_library(work / "small.lib", work / "cache", groups)
+    code, printed = roundtrip_cli(liberty, work / "out", capsys)
+    assert code == 0, printed.err
+    rows = json.loads((work / "out" / "roundtrip.json").read_text())["nets"]
+    figures = {(row["group"], row["fanout"]): row["sta_ff"] for row in rows}
+    for fanout in FANOUTS:
+        assert len({figures[(group, fanout)] for group in ("jiload_li1", "jiload_met1", "jiload_met2")}) == 3
+
+
+def test_swapped_fanout_length_misses_on_the_highest_fanout_net(work, groups, capsys, monkeypatch):
+    line = writer._fanout_length_line
+    monkeypatch.setattr(writer, "_fanout_length_line", lambda fanout, length: line(length, fanout))
+    liberty = small_library(work / "swapped.lib", work / "cache", groups)
+    assert "fanout_length (38.600000, 6);" in liberty.read_text()
+
+    code, printed = roundtrip_cli(liberty, work / "out", capsys)
+    assert code == 1
+    highest = [line for line in printed.err.splitlines() if "highest-fanout net" in line]
+    assert len(highest) == 3
+    assert highest[1].startswith("miss jiload_met1 net fanout_12 (fanout 12, highest-fanout net)")
+    assert not json.loads((work / "out" / "roundtrip.json").read_text())["passed"]
+
+
+def test_group_missing_from_the_library_fails(work, groups, capsys):
+    liberty = small_library(work / "two.lib", work / "cache", groups[:2])
+    (work / "out").mkdir()
+    (work / "out" / "roundtrip.json").write_text('{"passed": true}\n')
+    code, printed = roundtrip_cli(liberty, work / "out", capsys)
+    assert code == 1
+    assert "defines no wire_load group jiload_met2" in printed.err
+    assert not (work / "out" / "roundtrip.json").exists()
+
+
+def test_missing_sta_fails(work, groups, capsys, monkeypatch):
+    liberty = small_library(work / "small.lib", work / "cache", groups)
+    (work / "bin").mkdir()
+    monkeypatch.setenv("PATH", str(work / "bin"))
+    code, printed = roundtrip_cli(liberty, work / "out", capsys)
+    assert code == 1 and "sta is not on PATH" in printed.err
+
+
+@pytest.mark.parametrize("text", ["", "{}", '{"table": [], "slope_um": 6.2}'])
+def test_garbled_wireload_fails(work, groups, capsys, text):
+    liberty = small_library(work / "small.lib", work / "cache", groups)
+    bad = work / "wireload.json"
+    bad.write_text(text)
+    code = cli.main(["roundtrip", "--liberty", str(liberty), "--wireload", str(bad),
+                     "--out", str(work / "out")])
+    assert code == 1 and "jiload roundtrip: " in capsys.readouterr().err
+
+
+def test_missing_liberty_fails(work, capsys):
+    code, printed = roundtrip_cli(work / "nolib.lib", work / "out", capsys)
+    assert code == 1 and "cannot read Liberty file" in printed.err

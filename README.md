@@ -19,11 +19,12 @@ The flow needs these tools on PATH and the sky130A kit at `$PDK_ROOT`.
 |---|---|
 | Magic | extraction of the cells from their `.mag` views |
 | ngspice 45 with libngspice | every simulation, through one shared-library session per worker |
-| Yosys | mapping of a small design onto the written Liberty |
-| OpenSTA (`sta`) | timing of the mapped design |
+| Yosys | synthesis of the placed designs, and mapping of a small design onto the written Liberty |
+| OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | placement of the designs on sky130hd, and the Steiner length of each net |
+| OpenSTA (`sta`) | timing of the mapped design, and the wire-load round trip |
 | `signoff` | the project's sign-off of the written Liberty |
 
-`signoff run signoff/jiload.toml` judges the written Liberty against fresh ngspice runs. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` passed every check that is not listed in `signoff/pending`.
+`signoff run signoff/jiload.toml` judges the written Liberty against fresh ngspice runs. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` passed every check that is not listed in `signoff/pending`. It also plants each fault of `tests/faults/` in a copy of the project, and the check that the fault names must fail there.
 
 ## Steps
 
@@ -33,11 +34,14 @@ Each step writes one folder under `build/`, which is never committed.
 |---|---|
 | `make cells` | `build/extracted/CELL.spice`, Magic extraction with every coupling capacitor |
 | `make wires` | `build/wires/fits.json` and `wires.md`, per-unit R and C of li1, met1 and met2 from straight wires extracted by Magic |
+| `make placement` | `build/placement/nets.csv`, fanout, Steiner and half-perimeter length of every signal net of `designs/crc32_byte` and `designs/mac8`, placed by OpenROAD |
+| `make wireload` | `build/wireload/wireload.json` and `wireload.md`, the fanout-length table, its slope and each layer's per-unit R and C |
 | `make models` | `build/models/CORNER.spice`, the corner's fet models as `.include` lines into the kit |
-| `make lib` | `build/lib/jiload__CORNER.lib`, `states.json` and the characterisation report |
+| `make lib` | `build/lib/jiload__CORNER.lib` with the wire_load groups `jiload_li1`, `jiload_met1` and `jiload_met2`, `states.json` and the characterisation report |
+| `make roundtrip` | `build/wireload/roundtrip.json`, the wire capacitance of each group read back through OpenSTA against `wireload.json` |
 | `make mapcheck` | `build/mapcheck/`, a design mapped by Yosys onto the written Liberty and timed by OpenSTA |
 | `make signoff` | `build/signoff/jiload/report.json` |
 | `make bench` | prints the throughput of the worker pool |
 | `make publish` | copies the Liberty to `lib/` and the short reports to `reports/` |
 
-The steps `placement`, `wireload`, `dcalc`, `study`, `paths` and `sizing` are not built yet and stop with an error. Every part that is not built stands in `signoff/pending` with its reason.
+The steps `dcalc`, `study`, `paths` and `sizing` are not built yet and stop with an error. Every part that is not built stands in `signoff/pending` with its reason.
