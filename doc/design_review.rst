@@ -357,14 +357,16 @@ fa_1 A to SUM and mux2_1 S to X as separate positive_unate and negative_unate
 groups.
 
 
-4 Review of the wire extraction
-===============================
+4 Reviews of later changes
+==========================
 
 The wire step (Wire R and C) was reviewed after it was first built, because
 Magic could not give the extracted RC network that the plan names for the
-playback. One reviewer with no part in the step was given the requirements
-of the step and the change, ran its own Magic and ngspice probes, and
-reported the findings that Table 4 sums up, one row per reviewed change.
+playback. The wire-load step (Wire-load model) was reviewed after it was
+first built as well. For each, one reviewer with no part in the step was
+given the requirements of the step and the change, ran its own probes of the
+tools, and reported the findings that Table 4 sums up, one row per reviewed
+change.
 
 .. list-table:: Table 4. Reviews of later changes
    :header-rows: 1
@@ -398,11 +400,42 @@ reported the findings that Table 4 sums up, one row per reviewed change.
        the capacitance placement is the project's, and that the closed-form
        checks test reading and units. The source stays at the 1 kohm of the
        specification. The units go into the Liberty with the wire-load
-       groups, which ``jiload roundtrip`` reads back through OpenSTA. That
-       round trip compares capacitance only, and its resistance half stands
-       in ``signoff/pending`` (``flow:wireload:roundtrip_resistance``).
+       groups, whose wire capacitance and Rpi ``jiload roundtrip`` reads
+       back through OpenSTA.
      - ``tests/test_wires.py``: a li1 ladder with its capacitance at the far
        end fails the playback on delay and slew, the location placement is
        checked by hand on the recorded met1 20 um wire, and the met1 ladder
        is checked against a modal solution.
-
+   * - Wire-load model (``jiload placement``, ``wireload``, ``roundtrip``).
+       Two designs placed by OpenROAD, the fanout-length table, the
+       wire_load groups in the Liberty and their round trip through
+       OpenSTA, with the fault ``swap_fanout_index``.
+     - Medium: the round trip passed a li1 group resistance written 1000
+       times too large (all 24 nets passed), although OpenSTA's
+       ``report_dcalc`` gives Rpi = r L / f\ :sup:`2` exactly for these
+       nets (li1 fanout 1: 0.508194 kohm from both). Low: no net between
+       table entries or below the first was built, so OpenSTA's lookup was
+       never compared there (a probe table of 2, 5 and 9 agreed with the
+       project's lookup at fanouts 1 to 12). Low: the slope overstates the
+       few placed nets past the table (fanout 60: 372.6 um placed, 972.1 um
+       from the table). Low: the report named no tool versions, a nets file
+       could list one net twice, and net names keep OpenDB's escaped
+       brackets. Sound: all 1042 Steiner lengths within 0.0003 um of
+       ``estimate_parasitics -placement``, every fanout equal to OpenSTA's
+       load count, the left-out nets, the units, a capacitance swap between
+       groups caught at -3.35%, the fault caught at -98.98% on fanout 14,
+       and a byte-identical ``3_place.odb`` at 2 and 8 cores.
+     - The round trip reads Rpi from ``report_dcalc -digits 6`` in the
+       library's resistance unit and compares it with r L / f\ :sup:`2`
+       within 0.5%, and fails where the printed digits are too coarse to
+       judge that. Jiload's own Rpi joins it with the delay calculator
+       (``flow:wireload:roundtrip_resistance``). The test netlist adds a net
+       inside each gap of the table and at fanout 1 where the table starts
+       above it. The report lists the placed lengths of every fanout with
+       too few nets beside the table's length, and names OpenROAD and Yosys.
+       A net given twice is an error. Net names stay as OpenDB writes them.
+     - ``tests/test_roundtrip.py``: a li1 resistance 1000 times too large
+       misses on Rpi only, Rpi by r L / f\ :sup:`2` against a moments
+       calculation, digits just too coarse fail, a table of 2, 5 and 9 gets
+       nets at 1, 3 and 7. ``tests/test_wireload.py``: a net given twice
+       fails.

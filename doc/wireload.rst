@@ -40,7 +40,7 @@ Table 1 gives the designs.
      - 40%
 
 Ports stay unsigned in the Verilog, because OpenSTA's netlist reader refuses
-the signed port declarations that Yosys writes back. Global placement gave the
+the signed port declarations that Yosys writes back. Both designs gave the
 same ``3_place.odb``, byte for byte, at 2 and at 4 cores.
 
 2 Net measurement
@@ -56,7 +56,9 @@ tree that the resizer's parasitic estimate uses, and the half-perimeter
 length is written beside it. Power, ground and clock nets are left out, as
 are nets without a driver or a sink, and ``placement.json`` counts them by
 reason. A clock net is one that OpenROAD marks as a clock or that reaches a
-pin whose LEF use is CLOCK.
+pin whose LEF use is CLOCK. Net names are written as OpenDB holds them, with
+bus brackets escaped by a backslash (``state\[0\]`` for OpenSTA's
+``state[0]``).
 
 ``tests/cases/placement/three_nets.def`` holds three hand-placed nets whose
 lengths follow from the LEF pin shapes by hand (Table 2).
@@ -104,8 +106,10 @@ end, and the first length less the slope times the missing fanout below the
 start, never below zero.
 
 Table 3 gives the table of the run of ``jiload placement`` and ``jiload
-wireload`` on 2026-12-19 at 8 cores (``reports/wireload.md``). crc32_byte
-placed in 38 s and mac8 in 64 s.
+wireload`` on 2026-12-19 at 6 cores (``reports/wireload.md``). The CI run of
+the same day on a clean clone at two cores gave the same table and placed
+crc32_byte in 46.2 s and mac8 in 50.5 s. Every run of ``jiload placement``
+starts each design afresh, so that the times are those of a whole flow.
 
 .. list-table:: Table 3. Fanout-length table
    :header-rows: 1
@@ -153,7 +157,12 @@ placed in 38 s and mac8 in 64 s.
 
 The slope over fanouts 4 to 7 is 16.7585 um per unit of fanout. Fanout 8 has
 four nets and every higher fanout fewer, so the table ends at 7 although the
-designs hold nets up to fanout 60.
+designs hold nets up to fanout 60. The report lists the placed length of each
+such net beside the table's length. The slope overstates them: the one net
+at fanout 60 is 372.6 um long where the table gives 972.1 um, and the net at
+fanout 12 is 83.8 um against 167.7 um. An estimate past the table therefore
+carries a length error of its own, which the early-estimate study reports
+beside the error of the delay model.
 
 4 Liberty groups
 ================
@@ -190,24 +199,46 @@ check.
 ============
 
 ``jiload roundtrip`` reads the groups back through OpenSTA. A generated
-netlist holds one net at each fanout of the table and one at twice its last
-fanout, each driven by buf_8 and loading inv_1 A pins. One ``sta`` process
-per group reads the written Liberty, names the group with
-``set_wire_load_model``, and prints each net with ``report_net -digits 6``
-after ``set_cmd_units -capacitance fF``. The unit is read from
-``report_units``. The run fails where OpenSTA's wire capacitance differs from
-the layer's capacitance times the length of ``wireload.json`` by more than
-0.5%, where OpenSTA counts other than one driver and the net's fanout in
-loads, and where a figure is missing or a line cannot be read.
+netlist holds one net at each fanout of the table, one inside each gap
+between entries, one at fanout 1 where the table starts above it, and one at
+twice the last fanout. Each net is driven by buf_8 and loads inv_1 A pins.
+One ``sta`` process per group reads the written Liberty, names the group with
+``set_wire_load_model``, prints each net with ``report_net -digits 6`` after
+``set_cmd_units -capacitance fF`` (the unit is read from ``report_units``),
+and prints its driver with ``report_dcalc -digits 6``. Table 5 gives the two
+figures that are compared, each within 0.5%.
+
+.. list-table:: Table 5. Figures of the round trip
+   :header-rows: 1
+
+   * - Figure
+     - OpenSTA
+     - Value from ``wireload.json``
+   * - Wire capacitance
+     - ``report_net`` wire capacitance
+     - c L(f)
+   * - Rpi
+     - ``report_dcalc`` Rpi of both edges, in the library's resistance unit
+     - r L(f) / f\ :sup:`2`
+
+Under ``balanced_tree`` every sink has a branch of R/f and C/f, and the
+sinks here are equal, so the admittance moments give C2 = 0, C1 = C plus the
+pins and Rpi = R/f\ :sup:`2`. ``tests/test_roundtrip.py`` checks that formula
+against the moments. ``report_dcalc`` prints Rpi in kohm to six decimals,
+and a net whose Rpi is too small for those digits to decide 0.5% is an
+error. The run also fails where OpenSTA counts other than one driver and the
+net's fanout in loads, and where a figure is missing or a line cannot be
+read.
 
 In the run of 2026-12-19 (``jiload roundtrip`` on the library above) all 24
-nets agreed to within 7e-7 of their value, which is the rounding of the
-library's seven digits.
+nets agreed in wire capacitance to within 7e-7 of their value, the rounding
+of the library's seven digits, and in Rpi to within 0.031% (met1 and met2 at
+fanout 6), the rounding of the printed digits. A li1 resistance written 1000
+times too large misses on Rpi at every li1 net, while every capacitance
+still passes.
 
-The round trip compares capacitance only. The resistance half, Rpi of OpenSTA
-and of Jiload against the Rpi from ``wireload.json``, needs the delay
-calculator and stands in ``signoff/pending``
-(``flow:wireload:roundtrip_resistance``).
+Jiload's own Rpi joins the comparison with the delay calculator, and until
+then stands in ``signoff/pending`` (``flow:wireload:roundtrip_resistance``).
 
 6 Fault
 =======

@@ -53,3 +53,8 @@ def test_nets_file_columns(tmp_path):
     placement.write_nets([{"design": "d", "net": "n1", "fanout": 2, "steiner_um": 1.23456,
                            "hpwl_um": 1.0}], path)
     assert path.read_text() == "design,net,fanout,steiner_um,hpwl_um\nd,n1,2,1.2346,1.0000\n"
+
+
+def test_tool_without_a_version_fails():
+    with pytest.raises(placement.PlacementError, match="gave no version"):
+        placement.tool_version(["false"])

@@ -10,8 +10,7 @@ from pathlib import Path
 import pytest
 
 from jiload import cli
-from jiload.corners import corner
-from jiload.liberty import reader, writer
+from jiload.liberty import writer
 from jiload.sta import roundtrip as rt
 from jiload.sta.roundtrip import RoundtripError
 from jiload.wires import wireload
@@ -22,7 +21,7 @@ WIRELOAD = CASES / "wireload.json"
 COMMITTED = ROOT / "lib" / "jiload__tt_025C_1v80.lib"
 
 GROUP = "jiload_met1"
-FANOUTS = [1, 2, 3, 4, 6, 12]
+FANOUTS = [1, 2, 3, 4, 5, 6, 12]
 
 
 def recorded_log():
@@ -57,6 +56,11 @@ def test_netlist_nets_have_exactly_their_fanout():
     assert text.startswith("module roundtrip (in);\n  input in;\n")
 
 
+def test_netlist_adds_a_fanout_in_each_gap_and_below_the_start():
+    table = {"table": [{"fanout": 2}, {"fanout": 5}, {"fanout": 9}]}
+    assert rt.netlist_fanouts(table) == [1, 2, 3, 5, 7, 9, 18]
+
+
 # ---------------------------------------------------------------------------
 # OpenSTA log
 # ---------------------------------------------------------------------------
@@ -68,6 +72,34 @@ def test_recorded_log_reads():
     assert (first.low_ff, first.high_ff, first.drivers, first.loads) == (0.572056, 0.572056, 1, 1)
     assert (reports["fanout_2"].low_ff, reports["fanout_2"].high_ff) == (1.139026, 1.139027)
     assert reports["fanout_12"].loads == 12 and len(reports["fanout_12"].load_pins) == 12
+
+
+def test_rpi_is_read_from_report_dcalc():
+    reports = rt.read_log(recorded_log(), GROUP, FANOUTS)
+    assert reports["fanout_1"].rpi == (0.006027, 0.006027)
+    assert reports["fanout_1"].rpi_step == pytest.approx(1e-6)
+
+
+PI_1 = "Pi model C2=0.000000 Rpi=0.006027 C1=0.002995, Ceff=0.002995\n"
+DCALC_1 = "==== roundtrip dcalc fanout_1\n"
+
+
+@pytest.mark.parametrize("old, new, count, message", [
+    (PI_1, "Pi model C2=0.000000 Rpi=0.0060x7 C1=0.002995, Ceff=0.002995\n", 1,
+     "jiload_met1 net fanout_1: report_dcalc: cannot read 'Pi model"),
+    (PI_1, "Pi model C2=0.000000 Rpi= C1=0.002995, Ceff=0.002995\n", 1, "cannot read 'Pi model"),
+    (PI_1, "", 1, "jiload_met1 net fanout_1: report_dcalc gives 1 pi models"),
+    (PI_1, "", 2, "jiload_met1 net fanout_1: report_dcalc gives 0 pi models"),
+    ("Cell: sky130_fd_sc_hd__buf_8\n", "Cell: sky130_fd_sc_hd__inv_1\n", 1,
+     "jiload_met1 net fanout_1: report_dcalc names cell"),
+    (DCALC_1, "==== roundtrip dcalc fanout_99\n", 1,
+     "jiload_met1 net fanout_1: OpenSTA log has no report_dcalc of the driver"),
+])
+def test_garbled_dcalc_fails(old, new, count, message):
+    text = recorded_log()
+    assert old in text
+    with pytest.raises(RoundtripError, match=message):
+        rt.read_log(text.replace(old, new, count), GROUP, FANOUTS)
 
 
 def test_unit_is_read_from_the_log():
@@ -117,7 +149,7 @@ def test_empty_log_fails():
 
 
 def test_report_of_an_unasked_net_fails():
-    with pytest.raises(RoundtripError, match="report of fanout_12, which is no test net"):
+    with pytest.raises(RoundtripError, match="report of dcalc fanout_12, which is no test net"):
         rt.read_log(recorded_log(), GROUP, FANOUTS[:-1])
 
 
@@ -161,38 +193,90 @@ def test_zero_expected(low, high, passed):
     assert difference is None and result is passed and value == high
 
 
-def miss_row(fanout, highest):
+@pytest.mark.parametrize("first, second, passed", [(3.000, 3.020, False), (3.000, 3.010, True)])
+def test_two_capacitances_in_both_orders(first, second, passed):
+    # each value once as wireload.json's figure and once as OpenSTA's
+    assert rt.verdict(first, second, second)[2] is passed
+    assert rt.verdict(second, first, first)[2] is passed
+
+
+def moments_rpi(resistance, capacitance, pin, fanout):
+    """Rpi and C2 from the admittance moments of f equal branches (a second calculation)."""
+    branch_r, branch_c = resistance / fanout, capacitance / fanout + pin
+    y1 = fanout * branch_c
+    y2 = -fanout * branch_r * branch_c ** 2
+    y3 = fanout * branch_r ** 2 * branch_c ** 3
+    c1 = y2 ** 2 / y3
+    return -y3 ** 2 / y2 ** 3, y1 - c1
+
+
+def test_expected_rpi_by_hand_and_by_moments():
+    # li1 at fanout 4 of the test table: 75.294 ohm/um over 27.1 um is 2040.4674 ohm
+    assert rt.expected_rpi_ohm(75.294, 27.1, 4) == pytest.approx(2040.4674 / 16)
+    rpi, c2 = moments_rpi(2040.4674, 2.376e-15, 2.423e-15, 4)
+    assert rpi == pytest.approx(rt.expected_rpi_ohm(75.294, 27.1, 4), rel=1e-12)
+    assert abs(c2) < 1e-27
+
+
+@pytest.mark.parametrize("share, raises", [(0.99, False), (1.01, True)])
+def test_rpi_digits_must_decide_the_bound(share, raises):
+    expected = 0.4700
+    step = 2 * rt.BOUND * expected * share
+    if raises:
+        with pytest.raises(RoundtripError, match="too coarse"):
+            rt.rpi_verdict(expected, [expected], step, "jiload_met1 net fanout_12")
+    else:
+        assert rt.rpi_verdict(expected, [expected], step, "jiload_met1 net fanout_12")[2]
+
+
+@pytest.mark.parametrize("edges, worst", [((1.00, 1.02), 1.02), ((1.02, 1.00), 1.02)])
+def test_rpi_worse_edge_is_judged_in_both_orders(edges, worst):
+    value, difference, passed = rt.rpi_verdict(1.0, list(edges), 1e-6, "net")
+    assert value == worst and not passed
+
+
+def miss_row(fanout, highest, rpi_passed=True):
     return {"group": GROUP, "net": f"fanout_{fanout}", "fanout": fanout, "highest": highest,
-            "sta_ff": 0.151256, "expected_ff": 6.423974, "difference": -0.976454, "passed": False}
+            "sta_ff": 0.151256, "expected_ff": 6.423974, "difference": -0.976454,
+            "c_passed": False, "rpi_sta_ohm": 6026.8, "rpi_expected_ohm": 6.0268,
+            "rpi_difference": 999.0, "rpi_passed": rpi_passed, "passed": False}
 
 
 def test_miss_line_names_everything():
-    line = rt.miss_line(miss_row(12, True))
-    for part in (GROUP, "fanout_12", "fanout 12", "0.151256 fF", "6.423974 fF", "-97.64540%",
-                 "highest-fanout net"):
+    [line] = rt.miss_lines(miss_row(12, True))
+    for part in (GROUP, "fanout_12", "fanout 12", "wire capacitance", "0.151256 fF",
+                 "6.42397 fF", "-97.64540%", "highest-fanout net"):
         assert part in line
-    assert "highest-fanout" not in rt.miss_line(miss_row(6, False))
+    assert "highest-fanout" not in rt.miss_lines(miss_row(6, False))[0]
+
+
+def test_miss_lines_for_both_figures():
+    lines = rt.miss_lines(miss_row(12, True, rpi_passed=False))
+    assert len(lines) == 2
+    assert "Rpi OpenSTA 6026.8 ohm, expected 6.0268 ohm" in lines[1]
+    assert "highest-fanout net" in lines[1]
 
 
 def test_miss_line_of_zero_expected():
     row = dict(miss_row(1, False), expected_ff=0.0, difference=None)
-    assert "difference n/a because zero is expected" in rt.miss_line(row)
+    assert "difference n/a because zero is expected" in rt.miss_lines(row)[0]
 
 
 # ---------------------------------------------------------------------------
 # Whole check with OpenSTA
 # ---------------------------------------------------------------------------
 
-def small_library(path, cache_dir, groups):
-    """Buffer and inverter of the committed Liberty, without timing, plus the groups."""
-    library = reader.read_liberty(COMMITTED, cache_dir=cache_dir)
-    cells = [{"name": cell,
-              "area": reader.cell_area(library, cell),
-              "pg_pins": reader.cell_pg_pins(library, cell),
-              "pins": reader.cell_pins(library, cell)}
-             for cell in (rt.DRIVER, rt.LOAD)]
-    return writer.write_library(path, corner("tt_025C_1v80"), cells, wire_loads=groups,
-                                command="pytest roundtrip")
+def timed_library(path, groups):
+    """The committed Liberty, with timing, its wire_load groups replaced by the given ones."""
+    text = COMMITTED.read_text()
+    text = re.sub(r"\n    wire_load \(\"[^\"]+\"\) \{\n(?:        [^\n]*\n)*    \}\n", "\n", text)
+    assert "wire_load" not in text
+    lines = writer._Lines()
+    lines.depth = 1
+    writer._wire_loads(lines, [writer._check_wire_load(group) for group in groups])
+    anchor = text.index("\n", text.rindex("voltage_map ("))
+    path.write_text(text[:anchor + 1] + lines.text() + text[anchor + 1:])
+    return path
 
 
 @pytest.fixture
@@ -214,7 +298,7 @@ def roundtrip_cli(liberty, out, capsys):
 
 
 def test_written_groups_come_back_from_opensta(work, groups, capsys):
-    liberty = small_library(work / "small.lib", work / "cache", groups)
+    liberty = timed_library(work / "small.lib", groups)
     code, printed = roundtrip_cli(liberty, work / "out", capsys)
     assert code == 0, printed.err
     assert printed.err == ""
@@ -232,7 +316,7 @@ def test_written_groups_come_back_from_opensta(work, groups, capsys):
 
 
 def test_groups_in_their_own_processes_differ(work, groups, capsys):
-    liberty = small_library(work / "small.lib", work / "cache", groups)
+    liberty = timed_library(work / "small.lib", groups)
     code, printed = roundtrip_cli(liberty, work / "out", capsys)
     assert code == 0, printed.err
     rows = json.loads((work / "out" / "roundtrip.json").read_text())["nets"]
@@ -244,19 +328,31 @@ def test_groups_in_their_own_processes_differ(work, groups, capsys):
 def test_swapped_fanout_length_misses_on_the_highest_fanout_net(work, groups, capsys, monkeypatch):
     line = writer._fanout_length_line
     monkeypatch.setattr(writer, "_fanout_length_line", lambda fanout, length: line(length, fanout))
-    liberty = small_library(work / "swapped.lib", work / "cache", groups)
+    liberty = timed_library(work / "swapped.lib", groups)
     assert "fanout_length (38.600000, 6);" in liberty.read_text()
 
     code, printed = roundtrip_cli(liberty, work / "out", capsys)
     assert code == 1
     highest = [line for line in printed.err.splitlines() if "highest-fanout net" in line]
-    assert len(highest) == 3
-    assert highest[1].startswith("miss jiload_met1 net fanout_12 (fanout 12, highest-fanout net)")
+    assert len(highest) == 6
+    assert highest[2].startswith("miss jiload_met1 net fanout_12 (fanout 12, highest-fanout net): "
+                                 "wire capacitance")
+    assert highest[3].startswith("miss jiload_met1 net fanout_12 (fanout 12, highest-fanout net): Rpi")
     assert not json.loads((work / "out" / "roundtrip.json").read_text())["passed"]
 
 
+def test_resistance_1000_times_too_large_misses_on_rpi(work, groups, capsys):
+    groups[0] = dict(groups[0], resistance=groups[0]["resistance"] * 1000)
+    liberty = timed_library(work / "r1000.lib", groups)
+    code, printed = roundtrip_cli(liberty, work / "out", capsys)
+    assert code == 1
+    misses = printed.err.splitlines()
+    assert len(misses) == len(FANOUTS)
+    assert all(line.startswith("miss jiload_li1 ") and ": Rpi OpenSTA" in line for line in misses)
+
+
 def test_group_missing_from_the_library_fails(work, groups, capsys):
-    liberty = small_library(work / "two.lib", work / "cache", groups[:2])
+    liberty = timed_library(work / "two.lib", groups[:2])
     (work / "out").mkdir()
     (work / "out" / "roundtrip.json").write_text('{"passed": true}\n')
     code, printed = roundtrip_cli(liberty, work / "out", capsys)
@@ -266,7 +362,7 @@ def test_group_missing_from_the_library_fails(work, groups, capsys):
 
 
 def test_missing_sta_fails(work, groups, capsys, monkeypatch):
-    liberty = small_library(work / "small.lib", work / "cache", groups)
+    liberty = timed_library(work / "small.lib", groups)
     (work / "bin").mkdir()
     monkeypatch.setenv("PATH", str(work / "bin"))
     code, printed = roundtrip_cli(liberty, work / "out", capsys)
@@ -275,7 +371,7 @@ def test_missing_sta_fails(work, groups, capsys, monkeypatch):
 
 @pytest.mark.parametrize("text", ["", "{}", '{"table": [], "slope_um": 6.2}'])
 def test_garbled_wireload_fails(work, groups, capsys, text):
-    liberty = small_library(work / "small.lib", work / "cache", groups)
+    liberty = timed_library(work / "small.lib", groups)
     bad = work / "wireload.json"
     bad.write_text(text)
     code = cli.main(["roundtrip", "--liberty", str(liberty), "--wireload", str(bad),

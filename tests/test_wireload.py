@@ -57,6 +57,14 @@ def test_garbled_rows_fail(tmp_path, line, message):
         wireload.read_nets(path)
 
 
+def test_net_given_twice_fails(tmp_path):
+    path = tmp_path / "nets.csv"
+    path.write_text("design,net,fanout,steiner_um,hpwl_um\na,x,1,1.0,1.0\nb,x,1,1.0,1.0\n"
+                    "a,x,2,3.0,3.0\n")
+    with pytest.raises(wireload.WireloadError, match="line 4: net x of a is given twice"):
+        wireload.read_nets(path)
+
+
 def test_empty_file_fails(tmp_path):
     path = tmp_path / "nets.csv"
     path.write_text("design,net,fanout,steiner_um,hpwl_um\n")
@@ -77,7 +85,8 @@ def test_zero_length_passes(tmp_path):
 def test_four_nets_listed_five_averaged(table_from_cases):
     table = {entry["fanout"]: entry for entry in table_from_cases["table"]}
     assert sorted(table) == [1, 3, 4]
-    assert table_from_cases["too_few"] == [{"fanout": 2, "nets": 4}]
+    assert table_from_cases["too_few"] == [{"fanout": 2, "nets": 4,
+                                            "lengths_um": [10.0, 12.0, 14.0, 100.0]}]
     assert table[1]["nets"] == 5
     assert table[1]["mean_um"] == pytest.approx(6.0)
     assert table[3]["mean_um"] == pytest.approx(24.0)
@@ -192,11 +201,13 @@ def test_fits_without_a_layer_fails(tmp_path):
 
 
 def test_report_names_the_run(table_from_cases):
-    placement = {"num_cores": 2, "alpha": 0.3, "designs": {
+    placement = {"num_cores": 2, "alpha": 0.3, "tools": {"openroad": "26Q2", "yosys": "Yosys 0.69"},
+                 "designs": {
         "a": {"place_seconds": 40.2, "instances": 10, "nets": 9,
               "excluded": {"power": 1, "ground": 1, "clock": 1, "no sink": 0, "no driver": 0}}}}
     report = wireload.markdown(table_from_cases, placement)
     assert "`jiload wireload`" in report and "`jiload placement`" in report
     assert "| 1 | 5 | 6.000 | 2.800 | 9.200 |" in report
-    assert "2 (4)" in report
+    assert "| 2 | 4 | 10.0, 12.0, 14.0, 100.0 | 15.0 |" in report
+    assert "OpenROAD 26Q2, Yosys 0.69" in report
     assert "| jiload_met1 | 0.89286 | 84.749 |" in report

@@ -42,12 +42,18 @@ def net_name(fanout):
     return f"fanout_{fanout}"
 
 
+def driver_name(fanout):
+    return f"drive_{fanout}"
+
+
 def netlist_fanouts(wireload):
-    """Every fanout of the table, then twice the last one."""
+    """Every fanout of the table, one inside each gap and below its start, and twice its last."""
     fanouts = [int(entry["fanout"]) for entry in wireload["table"]]
     if not fanouts:
         raise RoundtripError("the wire-load table is empty")
-    return fanouts + [2 * fanouts[-1]]
+    between = [low + (high - low) // 2 for low, high in zip(fanouts, fanouts[1:]) if high - low > 1]
+    below = [1] if fanouts[0] > 1 else []
+    return sorted(set(below + fanouts + between)) + [2 * fanouts[-1]]
 
 
 def netlist(fanouts, top=TOP):
@@ -58,7 +64,7 @@ def netlist(fanouts, top=TOP):
     lines += [f"  wire {net};" for net in nets]
     for fanout, net in zip(fanouts, nets):
         lines.append("")
-        lines.append(f"  {DRIVER} drive_{fanout} (.A(in), .X({net}));")
+        lines.append(f"  {DRIVER} {driver_name(fanout)} (.A(in), .X({net}));")
         for number in range(1, fanout + 1):
             lines.append(f"  {LOAD} load_{fanout}_{number} (.A({net}), .Y());")
     lines.append("endmodule")
@@ -69,7 +75,7 @@ def netlist(fanouts, top=TOP):
 # OpenSTA log
 # ---------------------------------------------------------------------------
 
-MARKER = re.compile(r"^==== roundtrip (units|net (\S+)|done)$")
+MARKER = re.compile(r"^==== roundtrip (units|net (\S+)|(dcalc \S+)|done)$")
 
 NUMBER = r"\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 RANGE = rf"({NUMBER})(?:-({NUMBER}))?"
@@ -80,6 +86,8 @@ FIGURE_LINE = re.compile(rf"^ (Pin|Wire|Total) capacitance: {RANGE}$")
 COUNT_LINE = re.compile(r"^ Number of (drivers|loads|pins): (\d+)$")
 HEADING_LINE = re.compile(r"^(Driver|Load) pins$")
 PIN_LINE = re.compile(rf"^ (\S+) (\w+) (?:port|\((\S+)\))(?: {RANGE})?$")
+PI_LINE = re.compile(rf"^Pi model C2=({NUMBER}) Rpi=(\d+\.(\d+)) C1=({NUMBER}), Ceff=({NUMBER})$")
+CELL_LINE = re.compile(r"^Cell: (\S+)$")
 
 
 @dataclass(frozen=True)
@@ -90,6 +98,8 @@ class NetReport:
     drivers: int
     loads: int
     load_pins: tuple
+    rpi: tuple = ()
+    rpi_step: float = 0.0
 
 
 def log_sections(text, group):
@@ -98,7 +108,7 @@ def log_sections(text, group):
     for line in text.splitlines():
         match = MARKER.match(line)
         if match:
-            current = match.group(2) or match.group(1)
+            current = match.group(2) or match.group(3) or match.group(1)
             if current in sections:
                 raise RoundtripError(f"{group}: OpenSTA log has section {current} twice")
             sections[current] = []
@@ -172,6 +182,28 @@ def net_report(lines, group, net, scale):
     return NetReport(net, low, high, counts["drivers"], counts["loads"], tuple(load_pins))
 
 
+def pi_models(lines, group, net):
+    """Rpi of every arc that report_dcalc prints for the net's driver, and its last digit."""
+    where = f"{group} net {net}"
+    cells, values, step = [], [], 0.0
+    for line in lines:
+        if match := CELL_LINE.match(line):
+            cells.append(match.group(1))
+        elif line.startswith("Pi model"):
+            match = PI_LINE.match(line)
+            if not match:
+                raise RoundtripError(f"{where}: report_dcalc: cannot read {line.strip()!r}")
+            values.append(float(match.group(2)))
+            step = max(step, 10.0 ** -len(match.group(3)))
+    if cells != [DRIVER]:
+        raise RoundtripError(f"{where}: report_dcalc names cell(s) {', '.join(cells) or 'none'}, "
+                             f"expected {DRIVER}")
+    if len(values) != 2:
+        raise RoundtripError(f"{where}: report_dcalc gives {len(values)} pi models, expected "
+                             "one for each edge")
+    return tuple(values), step
+
+
 def read_log(text, group, fanouts):
     flagged = [line.strip() for line in text.splitlines() if "Warning" in line or "Error" in line]
     if flagged:
@@ -194,7 +226,12 @@ def read_log(text, group, fanouts):
             raise RoundtripError(f"{group} net {net}: OpenSTA counts {report.drivers} driver(s) and "
                                  f"{report.loads} loads ({len(loads)} {LOAD} inputs), "
                                  f"expected 1 and {fanout}")
-        reports[net] = report
+        dcalc = f"dcalc {net}"
+        if dcalc not in sections:
+            raise RoundtripError(f"{group} net {net}: OpenSTA log has no report_dcalc of the driver")
+        rpi, step = pi_models(sections.pop(dcalc), group, net)
+        reports[net] = NetReport(report.name, report.low_ff, report.high_ff, report.drivers,
+                                 report.loads, report.load_pins, rpi, step)
     if sections:
         raise RoundtripError(f"{group}: OpenSTA log has a report of {sorted(sections)[0]}, "
                              "which is no test net")
@@ -221,13 +258,36 @@ def percent(share):
     return ("0.00000" if float(text) == 0.0 else text) + "%"
 
 
-def miss_line(row):
+def expected_rpi_ohm(r_ohm_per_um, length, fanout):
+    """Rpi of a balanced tree of equal sinks: each branch R/f, so Rpi = R/f^2 and C2 = 0."""
+    return r_ohm_per_um * length / fanout ** 2
+
+
+def rpi_verdict(expected_ohm, values_ohm, step_ohm, where):
+    """verdict() on Rpi, after checking that the printed digits can decide the bound."""
+    if expected_ohm > 0 and step_ohm / 2 > BOUND * expected_ohm:
+        raise RoundtripError(f"{where}: report_dcalc prints Rpi in steps of {step_ohm:g} ohm, too "
+                             f"coarse to judge {BOUND * 100:g}% of {expected_ohm:g} ohm")
+    return verdict(expected_ohm, min(values_ohm), max(values_ohm))
+
+
+def miss_lines(row):
     highest = ", highest-fanout net" if row["highest"] else ""
-    text = (f"miss {row['group']} net {row['net']} (fanout {row['fanout']}{highest}): "
-            f"OpenSTA {row['sta_ff']:.6f} fF, expected {row['expected_ff']:.6f} fF, ")
-    if row["difference"] is None:
-        return text + "difference n/a because zero is expected"
-    return text + f"difference {percent(row['difference'])} (bound {BOUND * 100:g}%)"
+    head = f"miss {row['group']} net {row['net']} (fanout {row['fanout']}{highest}): "
+    lines = []
+    for figure, unit, sta, expected, difference, passed in (
+            ("wire capacitance", "fF", row["sta_ff"], row["expected_ff"], row["difference"],
+             row["c_passed"]),
+            ("Rpi", "ohm", row["rpi_sta_ohm"], row["rpi_expected_ohm"], row["rpi_difference"],
+             row["rpi_passed"])):
+        if passed:
+            continue
+        text = f"{head}{figure} OpenSTA {sta:.6g} {unit}, expected {expected:.6g} {unit}, "
+        if difference is None:
+            lines.append(text + "difference n/a because zero is expected")
+        else:
+            lines.append(text + f"difference {percent(difference)} (bound {BOUND * 100:g}%)")
+    return lines
 
 
 # ---------------------------------------------------------------------------
@@ -249,7 +309,8 @@ def run_group(sta, liberty, netlist_path, library, group, fanouts, folder):
     try:
         script.write_text(fill_template(SCRIPT.read_text(), {
             "LIBERTY": liberty, "NETLIST": netlist_path, "TOP": TOP, "GROUP": group,
-            "LIBRARY": library, "NETS": " ".join(net_name(fanout) for fanout in fanouts),
+            "LIBRARY": library,
+            "NETS": " ".join(f"{net_name(fanout)} {driver_name(fanout)}" for fanout in fanouts),
         }, name=SCRIPT.name))
         output = sta_script(sta, script, folder, log)
     except MapcheckError as error:
@@ -267,7 +328,11 @@ def library_facts(liberty, cache_dir):
     name = str(library.args[0]).strip('"')
     groups = [str(group.args[0]).strip('"') for group in library.get_groups("wire_load")
               if len(group.args) == 1]
-    return name, groups
+    try:
+        resistance_unit = reader.library_settings(library)["resistance_unit"]
+    except reader.LibertyError as error:
+        raise RoundtripError(str(error)) from None
+    return name, groups, resistance_unit
 
 
 def roundtrip(liberty, wireload_path, out, cache_dir=reader.CACHE_DIR):
@@ -278,7 +343,7 @@ def roundtrip(liberty, wireload_path, out, cache_dir=reader.CACHE_DIR):
         groups = wireload_table.liberty_groups(wireload)
     except wireload_table.WireloadError as error:
         raise RoundtripError(str(error)) from None
-    library, defined = library_facts(liberty, cache_dir)
+    library, defined, resistance_unit = library_facts(liberty, cache_dir)
     missing = [group["name"] for group in groups if group["name"] not in defined]
     if missing:
         raise RoundtripError(f"{liberty} defines no wire_load group {missing[0]}")
@@ -301,19 +366,32 @@ def roundtrip(liberty, wireload_path, out, cache_dir=reader.CACHE_DIR):
             report = reports[net]
             length = wireload_table.length_um(wireload, fanout)
             expected = figures["c_af_per_um"] * length * 1e-3
-            value, difference, passed = verdict(expected, report.low_ff, report.high_ff)
+            value, difference, c_passed = verdict(expected, report.low_ff, report.high_ff)
+
+            # report_dcalc prints Rpi in the library's resistance unit
+            rpi_expected = expected_rpi_ohm(figures["r_ohm_per_um"], length, fanout)
+            rpi_values = [rpi * resistance_unit for rpi in report.rpi]
+            rpi, rpi_difference, rpi_passed = rpi_verdict(
+                rpi_expected, rpi_values, report.rpi_step * resistance_unit,
+                f"{group['name']} net {net}")
             rows.append({
-                "group":        group["name"],
-                "layer":        layer,
-                "net":          net,
-                "fanout":       fanout,
-                "highest":      fanout == fanouts[-1],
-                "length_um":    length,
-                "expected_ff":  expected,
-                "sta_ff":       value,
-                "sta_range_ff": [report.low_ff, report.high_ff],
-                "difference":   difference,
-                "passed":       passed,
+                "group":            group["name"],
+                "layer":            layer,
+                "net":              net,
+                "fanout":           fanout,
+                "highest":          fanout == fanouts[-1],
+                "length_um":        length,
+                "expected_ff":      expected,
+                "sta_ff":           value,
+                "sta_range_ff":     [report.low_ff, report.high_ff],
+                "difference":       difference,
+                "c_passed":         c_passed,
+                "rpi_expected_ohm": rpi_expected,
+                "rpi_sta_ohm":      rpi,
+                "rpi_edges_ohm":    rpi_values,
+                "rpi_difference":   rpi_difference,
+                "rpi_passed":       rpi_passed,
+                "passed":           c_passed and rpi_passed,
             })
     return {
         "generator": "jiload roundtrip",
@@ -339,13 +417,16 @@ def table_text(record):
         f"bound {BOUND * 100:g}%",
         "",
         f"{'group':<{width}}{'net':<{net_width}}{'fanout':>6}{'length (um)':>13}"
-        f"{'expected (fF)':>15}{'OpenSTA (fF)':>14}{'difference':>13}  result",
+        f"{'C (fF)':>12}{'OpenSTA':>12}{'difference':>13}"
+        f"{'Rpi (ohm)':>12}{'OpenSTA':>12}{'difference':>13}  result",
     ]
     for row in record["nets"]:
         lines.append(
             f"{row['group']:<{width}}{row['net']:<{net_width}}{row['fanout']:>6}"
-            f"{row['length_um']:>13.4f}{row['expected_ff']:>15.6f}{row['sta_ff']:>14.6f}"
-            f"{percent(row['difference']):>13}  {'pass' if row['passed'] else 'MISS'}")
+            f"{row['length_um']:>13.4f}{row['expected_ff']:>12.6f}{row['sta_ff']:>12.6f}"
+            f"{percent(row['difference']):>13}{row['rpi_expected_ohm']:>12.4f}"
+            f"{row['rpi_sta_ohm']:>12.4f}{percent(row['rpi_difference']):>13}  "
+            f"{'pass' if row['passed'] else 'MISS'}")
     return "\n".join(lines) + "\n"
 
 
@@ -372,6 +453,6 @@ def run(args):
     result_path.write_text(json.dumps(record, indent=1) + "\n")
     print(table_text(record), end="")
     for row in record["nets"]:
-        if not row["passed"]:
-            print(miss_line(row), file=sys.stderr)
+        for line in miss_lines(row):
+            print(line, file=sys.stderr)
     return 0 if record["passed"] else 1

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# roundtrip.tcl  Wire capacitance of the test nets under one wire load
+# roundtrip.tcl  Wire C and Rpi of the test nets under one group
 # ---------------------------------------------------------------------------
 
 # design
@@ -15,8 +15,10 @@ set_wire_load_model -name @GROUP@ -library @LIBRARY@
 # reports
 puts "==== roundtrip units"
 report_units
-foreach net {@NETS@} {
+foreach {net driver} {@NETS@} {
     puts "==== roundtrip net $net"
     report_net -digits 6 $net
+    puts "==== roundtrip dcalc $net"
+    report_dcalc -from $driver/A -to $driver/X -digits 6
 }
 puts "==== roundtrip done"

@@ -51,7 +51,12 @@ def place(design_dir, work, cores):
     if not config.is_file():
         raise PlacementError(f"{config} is missing")
     name = design_dir.name
-    work.mkdir(parents=True, exist_ok=True)
+
+    # The flow's own make would skip an up-to-date design, and the report's
+    # wall times would then be those of a check, so every run starts afresh.
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
     command = [_tool("make"), "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={config}",
                f"NUM_CORES={cores}", FLOW_TARGET]
     log = work / "flow.log"
@@ -92,6 +97,16 @@ def measure(name, inputs, out):
     return record
 
 
+def tool_version(command):
+    """Last line that a tool prints for its version flag."""
+    result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            stdin=subprocess.DEVNULL, text=True, timeout=60)
+    lines = [line.strip() for line in result.stdout.splitlines() if line.strip()]
+    if result.returncode != 0 or not lines:
+        raise PlacementError(f"{' '.join(command)} gave no version (status {result.returncode})")
+    return lines[-1]
+
+
 def write_nets(rows, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as stream:
@@ -115,7 +130,10 @@ def run(args):
     out = Path(args.out).resolve()
     try:
         cores = job_count()
-        rows, summary = [], {"platform": PLATFORM, "num_cores": cores, "designs": {}}
+        tools = {"openroad": tool_version([_tool("openroad"), "-version"]),
+                 "yosys": tool_version([_tool("yosys"), "-V"])}
+        rows, summary = [], {"platform": PLATFORM, "num_cores": cores, "tools": tools,
+                             "designs": {}}
         for design in args.designs:
             design_dir = Path(design)
             name = design_dir.name
