@@ -12,6 +12,7 @@ import time
 from pathlib import Path
 
 from jiload.extract.cells import ExtractError, job_count
+from jiload.wires.wireload import NET_COLUMNS
 
 PLATFORM     = "sky130hd"
 FLOW_TARGET  = "place"
@@ -20,7 +21,6 @@ NETS_SCRIPT  = Path(__file__).with_name("placed_nets.py")
 FLOW_LIMIT   = 1800
 NETS_LIMIT   = 300
 DESIGNS      = ("crc32_byte", "mac8")
-CSV_COLUMNS  = ("design", "net", "fanout", "steiner_um", "hpwl_um")
 
 
 class PlacementError(RuntimeError):
@@ -111,7 +111,7 @@ def write_nets(rows, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as stream:
         writer = csv.writer(stream, lineterminator="\n")
-        writer.writerow(CSV_COLUMNS)
+        writer.writerow(NET_COLUMNS)
         for row in rows:
             writer.writerow([row["design"], row["net"], row["fanout"],
                              f"{row['steiner_um']:.4f}", f"{row['hpwl_um']:.4f}"])
