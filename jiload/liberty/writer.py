@@ -131,17 +131,9 @@ def write_library(path, corner, cells, name=None, command="jiload lib", wire_loa
     cells = [_check_cell(cell) for cell in cells]
     if not cells:
         raise WriterError(f"library {name}: no cells to write")
-    names = [cell["name"] for cell in cells]
-    for cell_name in names:
-        if names.count(cell_name) > 1:
-            raise WriterError(f"library {name}: cell {cell_name} is given {names.count(cell_name)} times")
-
+    _once_each([cell["name"] for cell in cells], "cell", name)
     wire_loads = [_check_wire_load(group) for group in wire_loads or ()]
-    group_names = [group["name"] for group in wire_loads]
-    for group_name in group_names:
-        if group_names.count(group_name) > 1:
-            raise WriterError(f"library {name}: wire_load {group_name} is given "
-                              f"{group_names.count(group_name)} times")
+    _once_each([group["name"] for group in wire_loads], "wire_load", name)
 
     transitions = [pin["max_transition"] for cell in cells for pin in cell["pins"]
                    if pin["direction"] == "input" and "max_transition" in pin]
@@ -182,6 +174,12 @@ def write_library(path, corner, cells, name=None, command="jiload lib", wire_loa
         Path(temporary).unlink(missing_ok=True)
         raise
     return path
+
+
+def _once_each(names, kind, library):
+    for item in names:
+        if names.count(item) > 1:
+            raise WriterError(f"library {library}: {kind} {item} is given {names.count(item)} times")
 
 
 def _header(out, corner, default_max_transition):
