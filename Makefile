@@ -15,7 +15,7 @@ LIBERTY     = build/lib/jiload__$(CORNER).lib
 .PHONY: all test unit cells models lib mapcheck signoff bench publish clean \
         wires placement wireload roundtrip dcalc study paths sizing
 
-all: cells wires placement wireload lib roundtrip mapcheck signoff
+all: cells wires placement wireload lib roundtrip dcalc mapcheck signoff
 
 # python environment, made on first use
 $(JILOAD):
@@ -44,6 +44,9 @@ lib: cells models wireload
 roundtrip: lib
 	$(JILOAD) roundtrip
 
+dcalc: lib
+	$(JILOAD) parity
+
 mapcheck: lib
 	$(JILOAD) mapcheck --liberty $(LIBERTY)
 
@@ -51,7 +54,7 @@ signoff: lib
 	signoff run signoff/jiload.toml
 
 # steps that later releases build
-dcalc study paths sizing: | $(JILOAD)
+study paths sizing: | $(JILOAD)
 	$(JILOAD) $@
 
 # checks
@@ -59,7 +62,7 @@ unit: | $(JILOAD)
 	$(PYTHON) -m pytest -q tests
 
 test: unit
-	$(MAKE) cells wires placement wireload lib roundtrip mapcheck
+	$(MAKE) cells wires placement wireload lib roundtrip dcalc mapcheck
 	diff -u reports/wires.md build/wires/wires.md
 	signoff run signoff/jiload.toml
 
@@ -73,6 +76,7 @@ publish:
 	cp build/mapcheck/report.txt reports/mapcheck_$(CORNER).txt
 	cp build/wires/wires.md reports/wires.md
 	cp build/wireload/wireload.md reports/wireload.md
+	cp build/dcalc/dcalc.md reports/dcalc.md
 
 clean:
 	rm -rf build

@@ -43,17 +43,20 @@ belongs to the part named in parentheses, which a later issue builds.
      - high
      - Wire delay and sink slew are read from the timing graph after
        ``set_cmd_units -time fs``. A figure that cannot be read is an error.
-     - Not yet written (delay calculator). Parity test on a net whose wire
-       delay is below 0.1 ps, and a test that a missing figure fails.
+     - ``jiload parity`` reads every wire delay and sink slew in fs.
+       ``tests/test_parity.py``: the fanout-14 met1 net of a21oi_1, whose
+       OpenSTA wire delay is 0.047 ps, agrees within 3%.
+       ``tests/test_sta_dcalc.py``: a missing figure or an unread line
+       fails.
    * - DR-2 An OpenSTA session keeps the first wire_load group
      - After ``set_wire_load_model -name Small``, naming a second group left
        ``report_net`` at 0.6885 fF of wire instead of 3.1 fF.
      - high
      - One OpenSTA process per wire_load group.
-     - The wire-load round trip (``jiload roundtrip``) runs one ``sta``
-       process per group, and ``tests/test_roundtrip.py`` checks that two
-       groups in two processes give different wire capacitance. The parity
-       run is not yet written (delay calculator).
+     - The wire-load round trip (``jiload roundtrip``) and the parity run
+       (``jiload parity``) run one ``sta`` process per group.
+       ``tests/test_roundtrip.py`` and ``tests/test_sta_dcalc.py`` check
+       that two groups in two processes give different wire figures.
    * - DR-3 OpenSTA's wire delay and driver slew are not plain Elmore and
        table slew
      - buf_8 drives one buf_8 over 23.27 um at 0.0745 kohm/um. OpenSTA gives
@@ -64,8 +67,9 @@ belongs to the part named in parentheses, which a later issue builds.
      - Wire delay and sink slew are the single-pole response to the fitted
        driver waveform, and the driver-waveform slew is carried, as in
        dmp_ceff_elmore.
-     - Not yet written (delay calculator). Parity test on li1 nets, where the
-       wire pole is largest.
+     - ``jiload parity`` on every li1 net of the plan (reports/dcalc.md).
+       The worst wire delay differed from OpenSTA's by 0.008% and the worst
+       driver slew by 0.029%.
    * - DR-4 The driver pin's capacitance was missing from the pi model
      - ebufn_2 Z carries 2.754 fF. OpenSTA gives C2 = 2.754 fF and
        Ceff = 4.81 fF where the plan gave 2.22 fF, and the delays came out
@@ -73,8 +77,11 @@ belongs to the part named in parentheses, which a later issue builds.
      - medium
      - The driver pin capacitance sits at the near node, and the method is
        chosen by value at OpenSTA's 10\ :sup:`-3` thresholds.
-     - Not yet written (delay calculator). Parity test on ebufn_2 at one
-       point on each side of each threshold.
+     - ``tests/test_parity.py``: ebufn_2 A to Z on each side of each of the
+       three thresholds, for both output edges (12 points, 5% either side),
+       lands on the expected method and agrees with OpenSTA within 3% on
+       every figure. The parity run holds the kit's ebufn_2 with C2 of
+       2.754 fF.
    * - DR-5 The bench and the path decks used side states that the tables
        do not hold
      - fa_1 A to SUM rising is 123.7 ps at B = CIN = 0 (the planned bench
@@ -439,3 +446,68 @@ change.
        calculation, digits just too coarse fail, a table of 2, 5 and 9 gets
        nets at 1, 3 and 7. ``tests/test_wireload.py``: a net given twice
        fails.
+
+
+5 Findings of the review of the revised plan
+============================================
+
+Table 5 lists the five findings of the review of the revised plan (Design
+review of the architecture, DR-13 to DR-17) with the test or run that each
+needs. The delay calculator carries DR-14 to DR-16.
+
+.. list-table:: Table 5. Findings of the review of the revised plan
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-13 The flip-flop's input slew had no fixed point
+     - dfxtp_1 has only a rising CLK arc, so Q's falling slew would drive a
+       falling clock edge that has no arc. At 9 fF cell_fall is 319.9 ps at
+       Q's rising slew and 335.8 ps at its falling one, 5% apart.
+     - medium
+     - The rising Q sink slew feeds the rising CLK input for both edges of
+       the estimate, the chain's clock train and the OpenSTA run.
+     - Not yet written (early-estimate study). A test that dfxtp_1's tpHL
+       is estimated at Q's rising slew.
+   * - DR-14 OpenSTA slowed the driver's input edge with a wire load
+     - Under the kit's Small group ``set_input_transition 0.01`` left
+       0.01663 ns at a21oi_1 A1, and the gate delay came out 4.8% slow.
+       Under ``jiload_li1`` the project's probe found 12.247 ps for a given
+       10 ps and a gate delay of 118.118 ps against 117.357 ps.
+     - high
+     - The driver's input net carries ``set_load 0``, and the run fails
+       unless OpenSTA holds the given slew at the driver's input pin.
+     - Every ``jiload parity`` run checks the slew of every driver.
+       ``tests/test_sta_dcalc.py``: a held slew of 12.247 ps against 10 ps
+       given fails, and equal slews pass.
+   * - DR-15 ``report_dcalc`` mixes units and rounds Rpi
+     - After ``set_cmd_units -time fs`` Delay and Slew stay in ns while the
+       driver waveform slew is printed in fs. Without ``-digits 6`` Rpi is
+       0.01 for 0.013395 kohm.
+     - high
+     - ``report_dcalc -digits 6``, each line read in its own unit.
+     - ``tests/test_sta_dcalc.py`` parses two recorded logs made after
+       ``set_cmd_units -time fs``, one in ns and pF and one in ps, fF and
+       ohm, to SI units, and fails on an Rpi of fewer than six decimals.
+   * - DR-16 C2 cannot be judged as a relative difference
+     - OpenSTA prints C2 = 0.000000 for identical balanced-tree sinks with
+       no driver pin capacitance, where the moments give about -4e-31 F.
+     - medium
+     - C2 and C1 are judged by their difference as a share of C1 + C2.
+     - ``tests/test_parity.py``: C2 is exactly zero in OpenSTA and below
+       10\ :sup:`-25` F in Jiload on a met1 net, with no difference, and
+       ebufn_2's 2.754 fF is compared on both sides of each threshold.
+   * - DR-17 The CI budget did not hold the two dearest cells
+     - fa_1 and mux2_1 took 7610 transients and 1482 s of worker time at
+       eight workers, so CI came to 54 to 62 minutes on two cores.
+     - high
+     - The budget is built from measured costs, with one transient for all
+       outputs of a side state, a time step set against a fine-step run,
+       chain runs that stop when the last sink settles, and the CI time
+       given in each closing note.
+     - The CI wall time on two cores in each closing note. The time-step
+       check is not yet written (characterisation of fa_1 and mux2_1).

@@ -17,10 +17,12 @@ COMMANDS = {
     "mapcheck":  ("jiload.sta.mapcheck",         "map a small design on the written Liberty and time it"),
     "roundtrip": ("jiload.sta.roundtrip",        "read the wire_load groups back through OpenSTA"),
     "bench":     ("jiload.spice.bench",          "measure the simulation throughput of the worker pool"),
+    "dcalc":     ("jiload.dcalc.run",            "compute one arc of a cell under a wire_load group"),
+    "parity":    ("jiload.sta.parity",           "compare the delay calculator with OpenSTA on every arc"),
 }
 
 # steps of the data flow that later issues build
-UNBUILT = ("dcalc", "study", "paths", "sizing")
+UNBUILT = ("study", "paths", "sizing")
 
 
 def main(argv=None):

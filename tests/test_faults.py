@@ -13,7 +13,7 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def test_faults_are_there():
-    assert [patch.stem for patch in PATCHES] == ["swap_fanout_index"]
+    assert [patch.stem for patch in PATCHES] == ["drop_wire_resistance", "swap_fanout_index"]
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)

@@ -2,7 +2,10 @@
 # test_liberty_reader.py  Liberty reader, settings and parse cache
 # ---------------------------------------------------------------------------
 
+import importlib.util
 import pickle
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,7 +13,10 @@ import pytest
 from jiload.liberty import reader
 from jiload.liberty.reader import LibertyError
 
+ROOT = Path(__file__).resolve().parents[1]
 SMALL = Path(__file__).parent / "cases" / "liberty" / "small.lib"
+DCALC = Path(__file__).parent / "cases" / "dcalc"
+PROJECT_LIBERTY = ROOT / "lib" / "jiload__tt_025C_1v80.lib"
 
 
 @pytest.fixture
@@ -286,3 +292,282 @@ def test_file_without_library_group_fails(tmp_path, cache):
 def test_missing_file_fails(tmp_path, cache):
     with pytest.raises(LibertyError, match="cannot read Liberty file .*absent.lib"):
         reader.read_liberty(tmp_path / "absent.lib", cache_dir=cache)
+
+
+# ---------------------------------------------------------------------------
+# Thresholds, conditions and scale factors
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("old, new, message", [
+    ("slew_lower_threshold_pct_fall : 10;", "", "missing attribute slew_lower_threshold_pct_fall$"),
+    ("slew_upper_threshold_pct_rise : 80;", "", "missing attribute slew_upper_threshold_pct_rise$"),
+    ("input_threshold_pct_rise : 50;", "", "missing attribute input_threshold_pct_rise$"),
+    ("output_threshold_pct_fall : 50;", "", "missing attribute output_threshold_pct_fall$"),
+    ('delay_model : "table_lookup";', "", "missing attribute delay_model$"),
+    ("nom_process : 1.0;", "", "missing attribute nom_process$"),
+    ("nom_temperature : 27.0;", "", "missing attribute nom_temperature$"),
+    ("        process : 1.0;\n        voltage : 1.75;", "        voltage : 1.75;",
+     "operating_conditions typical_27C: missing attribute process$"),
+])
+def test_missing_threshold_or_condition_fails_naming_it(tmp_path, cache, old, new, message):
+    library = reader.read_liberty(variant(tmp_path, old, new), cache_dir=cache)
+    with pytest.raises(LibertyError, match=message):
+        reader.library_settings(library)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("slew_lower_threshold_pct_rise : 20;", "slew_lower_threshold_pct_rise : twenty;",
+     r"slew_lower_threshold_pct_rise is not a number \(twenty\)"),
+    ('pulling_resistance_unit : "1kohm";', 'pulling_resistance_unit : "1kV";', "pulling_resistance_unit is not a unit of ohm"),
+    ('voltage_unit : "1V";', 'voltage_unit : "volt";', "voltage_unit is not a unit of V"),
+    ('capacitive_load_unit (1, "pf");', 'capacitive_load_unit (1, "pf", 2);', r"capacitive_load_unit is not \(value, unit\)"),
+    ('operating_conditions ("slow_85C")', 'operating_conditions ("typical_27C")', "names typical_27C, which is defined 2 times"),
+])
+def test_garbled_threshold_or_unit_fails(tmp_path, cache, old, new, message):
+    library = reader.read_liberty(variant(tmp_path, old, new), cache_dir=cache)
+    with pytest.raises(LibertyError, match=message):
+        reader.library_settings(library)
+
+
+def test_scale_factors_are_collected(tmp_path, cache):
+    assert reader.library_settings(reader.read_liberty(SMALL, cache_dir=cache))["scale_factors"] == {}
+    path = variant(tmp_path, "nom_process : 1.0;",
+                   "nom_process : 1.0;\n    k_volt_cell_rise : -0.42;\n    k_temp_wire_res : 0.0025;")
+    settings = reader.library_settings(reader.read_liberty(path, cache_dir=cache))
+    assert settings["scale_factors"] == {"k_temp_wire_res": 0.0025, "k_volt_cell_rise": -0.42}
+
+
+def test_garbled_scale_factor_fails(tmp_path, cache):
+    path = variant(tmp_path, "nom_process : 1.0;", "nom_process : 1.0;\n    k_volt_cell_rise : steep;")
+    with pytest.raises(LibertyError, match="k_volt_cell_rise is not a number"):
+        reader.library_settings(reader.read_liberty(path, cache_dir=cache))
+
+
+# ---------------------------------------------------------------------------
+# Wire-load groups
+# ---------------------------------------------------------------------------
+
+WIRE_LOADS = """\
+    default_wire_load : "w_short";
+    default_wire_load_mode : "top";
+    wire_load ("w_short") {
+        capacitance : 0.00009;
+        resistance  : 0.08;
+        area        : 0.5;
+        slope       : 6.5;
+        fanout_length (3, 21.5);
+        fanout_length (1, 7.25);
+        fanout_length (2, 14.0);
+    }
+    wire_load ("w_long") {
+        capacitance : 0.00012;
+        resistance  : 0.002;
+        slope       : 9.0;
+        fanout_length (1, 11.0);
+    }
+"""
+TEMPLATE = '    lu_table_template ("delay_2x3") {'
+
+
+def with_wire_loads(tmp_path, old=None, new=None, text=WIRE_LOADS):
+    if old is not None:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    return variant(tmp_path, TEMPLATE, text + TEMPLATE)
+
+
+def test_wire_load_groups(tmp_path, cache):
+    library = reader.read_liberty(with_wire_loads(tmp_path), cache_dir=cache)
+    assert reader.wire_load_groups(library) == {
+        "w_short": {"capacitance": 0.00009, "resistance": 0.08, "slope": 6.5, "area": 0.5,
+                    "fanout_length": [(1.0, 7.25), (2.0, 14.0), (3.0, 21.5)]},
+        "w_long": {"capacitance": 0.00012, "resistance": 0.002, "slope": 9.0, "area": None,
+                   "fanout_length": [(1.0, 11.0)]},
+    }
+    settings = reader.library_settings(library)
+    assert (settings["default_wire_load"], settings["default_wire_load_mode"]) == ("w_short", "top")
+
+
+def test_library_without_wire_loads(small):
+    settings = reader.library_settings(small)
+    assert (settings["default_wire_load"], settings["default_wire_load_mode"]) == (None, None)
+    assert reader.wire_load_groups(small) == {}
+
+
+def test_wire_load_group_by_name_and_by_default(tmp_path, cache):
+    library = reader.read_liberty(with_wire_loads(tmp_path), cache_dir=cache)
+    assert reader.wire_load_group(library)["name"] == "w_short"
+    chosen = reader.wire_load_group(library, "w_long")
+    assert (chosen["name"], chosen["resistance"]) == ("w_long", 0.002)
+
+
+def test_wire_load_group_without_default_fails(tmp_path, cache):
+    path = with_wire_loads(tmp_path, '    default_wire_load : "w_short";\n', "")
+    library = reader.read_liberty(path, cache_dir=cache)
+    with pytest.raises(LibertyError, match="no wire_load group was named and the library has no attribute "
+                                           "default_wire_load"):
+        reader.wire_load_group(library)
+    assert reader.wire_load_group(library, "w_short")["name"] == "w_short"
+
+
+def test_missing_wire_load_group_fails(tmp_path, cache):
+    library = reader.read_liberty(with_wire_loads(tmp_path), cache_dir=cache)
+    with pytest.raises(LibertyError, match=r"wire_load group nokit_wire is missing from library "
+                                           r"jiload_test_small \(groups: w_long, w_short\)"):
+        reader.wire_load_group(library, "nokit_wire")
+
+
+def test_default_wire_load_naming_no_group_fails(tmp_path, cache):
+    path = with_wire_loads(tmp_path, 'default_wire_load : "w_short";', 'default_wire_load : "nokit_wire";')
+    library = reader.read_liberty(path, cache_dir=cache)
+    with pytest.raises(LibertyError, match="wire_load group nokit_wire is missing"):
+        reader.wire_load_group(library)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('wire_load ("w_long")', 'wire_load ("w_short")', "wire_load w_short is defined twice"),
+    ("fanout_length (2, 14.0);", "fanout_length (1, 14.0);", "wire_load w_short: fanout_length gives a fanout twice"),
+    ("fanout_length (2, 14.0);", "fanout_length (2, 14.0, 3.0);", r"w_short: fanout_length is not \(fanout, length\)"),
+    ("fanout_length (2, 14.0);", "fanout_length (2);", r"w_short: fanout_length is not \(fanout, length\)"),
+    ("fanout_length (2, 14.0);", "fanout_length (2, long);", r"w_short: fanout_length \(2, long\) is not two numbers"),
+    ("        resistance  : 0.08;\n", "", "wire_load w_short: missing attribute resistance$"),
+    ("        capacitance : 0.00009;\n", "", "wire_load w_short: missing attribute capacitance$"),
+    ("        slope       : 6.5;\n", "", "wire_load w_short: missing attribute slope$"),
+    ("        fanout_length (1, 11.0);\n", "", "wire_load w_long: missing attribute fanout_length$"),
+    ("resistance  : 0.08;", "resistance  : low;", r"w_short: attribute resistance is not a number \(low\)"),
+    ("slope       : 9.0;", "slope : 9.0;\n        slope : 9.5;", "w_long: attribute slope is given 2 times"),
+    ("area        : 0.5;", "area : half;", "w_short: attribute area is not a number"),
+])
+def test_garbled_wire_load_fails_naming_it(tmp_path, cache, old, new, message):
+    library = reader.read_liberty(with_wire_loads(tmp_path, old, new), cache_dir=cache)
+    with pytest.raises(LibertyError, match=message):
+        reader.wire_load_groups(library)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("fanout_length (2, 14.0);", "fanout_length (2, nan);", "w_short: fanout_length"),
+    ("resistance  : 0.08;", "resistance  : inf;", "w_short: attribute resistance"),
+])
+def test_wire_load_not_finite_fails(tmp_path, cache, old, new, message):
+    library = reader.read_liberty(with_wire_loads(tmp_path, old, new), cache_dir=cache)
+    with pytest.raises(LibertyError, match=message):
+        reader.wire_load_groups(library)
+
+
+# ---------------------------------------------------------------------------
+# Delay calculator cases
+# ---------------------------------------------------------------------------
+
+CASE_CELLS = {"sky130_fd_sc_hd__a21oi_1": ("A1", "A2", "B1"), "sky130_fd_sc_hd__inv_1": ("A",)}
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH, so the check cannot run")
+    return path
+
+
+def read_case(name, cache):
+    return reader.read_liberty(DCALC / name, cache_dir=cache)
+
+
+def assert_rescaled(scaled, original, time_scale, cap_scale):
+    """Every pin figure and table of the case cells, one library against the other."""
+    figures = {"capacitance": cap_scale, "rise_capacitance": cap_scale, "fall_capacitance": cap_scale,
+               "max_capacitance": cap_scale, "max_transition": time_scale}
+    for cell, inputs in CASE_CELLS.items():
+        pins = reader.cell_pins(scaled, cell)
+        assert [pin["name"] for pin in pins] == [pin["name"] for pin in reader.cell_pins(original, cell)]
+        for pin, reference in zip(pins, reader.cell_pins(original, cell)):
+            assert sorted(pin) == sorted(reference)
+            for key, scale in figures.items():
+                if key in pin:
+                    assert pin[key] == pytest.approx(reference[key] * scale, rel=1e-9), (cell, pin["name"], key)
+
+        arcs = reader.timing_tables(scaled, cell, "Y")
+        references = reader.timing_tables(original, cell, "Y")
+        assert [arc["related_pin"] for arc in arcs] == list(inputs)
+        assert [arc["related_pin"] for arc in references] == list(inputs)
+        for arc, reference in zip(arcs, references):
+            assert sorted(arc["tables"]) == sorted(DELAY_TABLES)
+            for kind in DELAY_TABLES:
+                table, source = arc["tables"][kind], reference["tables"][kind]
+                assert table.variables == source.variables
+                assert table.index_1 == pytest.approx(source.index_1 * time_scale, rel=1e-9)
+                assert table.index_2 == pytest.approx(source.index_2 * cap_scale, rel=1e-9)
+                assert table.values.ravel() == pytest.approx(source.values.ravel() * time_scale,
+                                                             rel=1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("name", ["ps_ff.lib", "derate_half.lib"])
+def test_case_says_it_is_generated(name):
+    first = (DCALC / name).read_text().splitlines()[0]
+    assert first.startswith("/* Generated by tests/cases/dcalc/make_cases.py from ")
+    assert "jiload__tt_025C_1v80.lib" in first
+
+
+def test_case_settings(cache):
+    ps_ff = reader.library_settings(read_case("ps_ff.lib", cache))
+    half = reader.library_settings(read_case("derate_half.lib", cache))
+    assert (ps_ff["time_unit"], ps_ff["capacitance_unit"], ps_ff["resistance_unit"]) == pytest.approx((1e-12, 1e-15, 1e3))
+    assert (half["time_unit"], half["capacitance_unit"], half["resistance_unit"]) == pytest.approx((1e-9, 1e-12, 1e3))
+    for edge in ("rise", "fall"):
+        assert (ps_ff[f"slew_lower_threshold_pct_{edge}"], ps_ff[f"slew_upper_threshold_pct_{edge}"]) == (20, 80)
+        assert (half[f"slew_lower_threshold_pct_{edge}"], half[f"slew_upper_threshold_pct_{edge}"]) == (10, 90)
+        assert ps_ff[f"output_threshold_pct_{edge}"] == half[f"output_threshold_pct_{edge}"] == 50
+    assert (ps_ff["slew_derate_from_library"], half["slew_derate_from_library"]) == (1, 0.5)
+    for settings in (ps_ff, half):
+        assert settings["operating_conditions"]["tree_type"] == "balanced_tree"
+        assert settings["default_wire_load"] == "case_wire"
+        assert settings["scale_factors"] == {}
+
+
+def test_case_wire_load_in_library_units(cache):
+    ps_ff = reader.wire_load_group(read_case("ps_ff.lib", cache))
+    half = reader.wire_load_group(read_case("derate_half.lib", cache))
+    assert ps_ff["name"] == half["name"] == "case_wire"
+    assert (ps_ff["capacitance"], half["capacitance"]) == (0.08768827, 8.768827e-05)
+    assert ps_ff["resistance"] == half["resistance"] == 0.0752941
+    assert ps_ff["slope"] == half["slope"] == 16.75847
+    assert ps_ff["fanout_length"] == half["fanout_length"]
+    assert ps_ff["fanout_length"][:2] == [(1.0, 6.74945), (2.0, 13.441745)]
+
+
+def test_case_tables_are_the_same_in_either_unit(cache):
+    assert_rescaled(read_case("ps_ff.lib", cache), read_case("derate_half.lib", cache), 1000.0, 1000.0)
+
+
+def test_case_generator_rescales_the_project_liberty(tmp_path, cache):
+    spec = importlib.util.spec_from_file_location("make_cases", DCALC / "make_cases.py")
+    make_cases = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(make_cases)
+    make_cases.main(["--source", str(PROJECT_LIBERTY), "--out", str(tmp_path), "--cache", str(cache)])
+
+    source = reader.read_liberty(PROJECT_LIBERTY, cache_dir=cache)
+    ps_ff = reader.read_liberty(tmp_path / "ps_ff.lib", cache_dir=cache)
+    half = reader.read_liberty(tmp_path / "derate_half.lib", cache_dir=cache)
+    assert_rescaled(ps_ff, source, 1000.0, 1000.0)
+    assert_rescaled(half, source, 1.0, 1.0)
+
+    group = reader.wire_load_group(source, "jiload_li1")
+    written = reader.wire_load_group(ps_ff, "case_wire")
+    assert written["capacitance"] == pytest.approx(group["capacitance"] * 1000, rel=1e-9)
+    assert (written["resistance"], written["slope"]) == (group["resistance"], group["slope"])
+    assert written["fanout_length"] == group["fanout_length"]
+
+
+def test_opensta_reads_the_cases_without_warnings(tmp_path):
+    sta = tool("sta")
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {DCALC / 'ps_ff.lib'}\n"
+                      f"read_liberty {DCALC / 'derate_half.lib'}\n"
+                      "foreach cell [get_lib_cells */*] { puts \"cell [get_full_name $cell]\" }\n")
+    run = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=60)
+    lines = (run.stdout + run.stderr).splitlines()
+    assert run.returncode == 0
+    assert [line for line in lines if "Warning" in line or "Error" in line] == []
+    assert sorted(line.split()[1] for line in lines if line.startswith("cell ")) == [
+        f"jiload_case_{name}/{cell}" for name in ("derate_half", "ps_ff") for cell in sorted(CASE_CELLS)]

@@ -235,11 +235,13 @@ def test_rpi_worse_edge_is_judged_in_both_orders(edges, worst):
     assert value == worst and not passed
 
 
-def miss_row(fanout, highest, rpi_passed=True):
+def miss_row(fanout, highest, rpi_passed=True, jiload_passed=True):
     return {"group": GROUP, "net": f"fanout_{fanout}", "fanout": fanout, "highest": highest,
             "sta_ff": 0.151256, "expected_ff": 6.423974, "difference": -0.976454,
             "c_passed": False, "rpi_sta_ohm": 6026.8, "rpi_expected_ohm": 6.0268,
-            "rpi_difference": 999.0, "rpi_passed": rpi_passed, "passed": False}
+            "rpi_difference": 999.0, "rpi_passed": rpi_passed,
+            "rpi_jiload_ohm": 0.0, "rpi_jiload_difference": -1.0,
+            "rpi_jiload_passed": jiload_passed, "passed": False}
 
 
 def test_miss_line_names_everything():
@@ -250,11 +252,12 @@ def test_miss_line_names_everything():
     assert "highest-fanout" not in rt.miss_lines(miss_row(6, False))[0]
 
 
-def test_miss_lines_for_both_figures():
-    lines = rt.miss_lines(miss_row(12, True, rpi_passed=False))
-    assert len(lines) == 2
+def test_miss_lines_for_every_figure():
+    lines = rt.miss_lines(miss_row(12, True, rpi_passed=False, jiload_passed=False))
+    assert len(lines) == 3
     assert "Rpi OpenSTA 6026.8 ohm, expected 6.0268 ohm" in lines[1]
-    assert "highest-fanout net" in lines[1]
+    assert "Jiload Rpi 0 ohm, expected 6.0268 ohm, difference -100.00000%" in lines[2]
+    assert all("highest-fanout net" in line for line in lines)
 
 
 def test_miss_line_of_zero_expected():
@@ -334,10 +337,12 @@ def test_swapped_fanout_length_misses_on_the_highest_fanout_net(work, groups, ca
     code, printed = roundtrip_cli(liberty, work / "out", capsys)
     assert code == 1
     highest = [line for line in printed.err.splitlines() if "highest-fanout net" in line]
-    assert len(highest) == 6
-    assert highest[2].startswith("miss jiload_met1 net fanout_12 (fanout 12, highest-fanout net): "
+    assert len(highest) == 9
+    assert highest[3].startswith("miss jiload_met1 net fanout_12 (fanout 12, highest-fanout net): "
                                  "wire capacitance")
-    assert highest[3].startswith("miss jiload_met1 net fanout_12 (fanout 12, highest-fanout net): Rpi")
+    assert highest[4].startswith("miss jiload_met1 net fanout_12 (fanout 12, highest-fanout net): Rpi")
+    assert highest[5].startswith("miss jiload_met1 net fanout_12 (fanout 12, highest-fanout net): "
+                                 "Jiload Rpi")
     assert not json.loads((work / "out" / "roundtrip.json").read_text())["passed"]
 
 
@@ -347,8 +352,10 @@ def test_resistance_1000_times_too_large_misses_on_rpi(work, groups, capsys):
     code, printed = roundtrip_cli(liberty, work / "out", capsys)
     assert code == 1
     misses = printed.err.splitlines()
-    assert len(misses) == len(FANOUTS)
-    assert all(line.startswith("miss jiload_li1 ") and ": Rpi OpenSTA" in line for line in misses)
+    assert len(misses) == 2 * len(FANOUTS)
+    assert all(line.startswith("miss jiload_li1 ") for line in misses)
+    assert sum(": Rpi OpenSTA" in line for line in misses) == len(FANOUTS)
+    assert sum(": Jiload Rpi" in line for line in misses) == len(FANOUTS)
 
 
 def test_group_missing_from_the_library_fails(work, groups, capsys):
@@ -382,3 +389,17 @@ def test_garbled_wireload_fails(work, groups, capsys, text):
 def test_missing_liberty_fails(work, capsys):
     code, printed = roundtrip_cli(work / "nolib.lib", work / "out", capsys)
     assert code == 1 and "cannot read Liberty file" in printed.err
+
+
+def test_jiload_rpi_twice_too_large_misses_alone(work, groups, capsys, monkeypatch):
+    from jiload.dcalc import pi_model
+    model = pi_model.pi_model
+    monkeypatch.setattr(pi_model, "pi_model",
+                        lambda network: pi_model.PiModel(model(network).c2, 2 * model(network).rpi,
+                                                         model(network).c1))
+    liberty = timed_library(work / "small.lib", groups)
+    code, printed = roundtrip_cli(liberty, work / "out", capsys)
+    assert code == 1
+    misses = printed.err.splitlines()
+    assert len(misses) == 3 * len(FANOUTS)
+    assert all(": Jiload Rpi" in line and "difference +100.00000%" in line for line in misses)

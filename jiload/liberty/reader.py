@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import hashlib
+import math
 import os
 import pickle
 import re
@@ -128,9 +129,12 @@ def _optional(group, key, where=None):
 def _number(group, key, where=None):
     value = _attribute(group, key, where)
     try:
-        return float(value)
+        number = float(value)
     except (TypeError, ValueError):
         raise LibertyError(f"{where or _where(group)}: attribute {key} is not a number ({value})") from None
+    if not math.isfinite(number):
+        raise LibertyError(f"{where or _where(group)}: attribute {key} is not finite ({value})")
+    return number
 
 
 def _unit(group, key, base):
@@ -203,12 +207,87 @@ def library_settings(library):
         "temperature": _number(conditions, "temperature"),
         "tree_type": str(_attribute(conditions, "tree_type")),
     }
+
+    # wire-load choice, optional in a library
+    settings["default_wire_load"] = _optional(library, "default_wire_load")
+    settings["default_wire_load_mode"] = _optional(library, "default_wire_load_mode")
+
+    # k factors scale delays and wires with the operating conditions
+    settings["scale_factors"] = {
+        key: _number(library, key) for key in sorted({attribute.name for attribute in library.attributes})
+        if key.startswith("k_")}
     return settings
+
+
+# ---------------------------------------------------------------------------
+# Wire-load groups
+# ---------------------------------------------------------------------------
+
+WIRE_LOAD_FIGURES = ("resistance", "capacitance", "slope")
+
+
+def wire_load_groups(library):
+    """Every wire_load group, in the library's own units.
+
+    Resistance and capacitance are per unit length, and the lengths of
+    fanout_length are in the library's length unit (the micrometre for the
+    libraries this project reads).
+    """
+    groups = {}
+    for group in library.get_groups("wire_load"):
+        if len(group.args) != 1:
+            raise LibertyError(f"{_where(library)}: a wire_load group has {len(group.args)} names")
+        name = str(_text(group.args[0]))
+        where = f"wire_load {name}"
+        if name in groups:
+            raise LibertyError(f"{where} is defined twice")
+        entry = {key: _number(group, key, where) for key in WIRE_LOAD_FIGURES}
+        entry["area"] = _number(group, "area", where) if "area" in group else None
+
+        pairs = []
+        for arguments in group.get_attributes("fanout_length"):
+            if not isinstance(arguments, list) or len(arguments) != 2:
+                raise LibertyError(f"{where}: fanout_length is not (fanout, length)")
+            try:
+                fanout, length = float(arguments[0]), float(arguments[1])
+            except (TypeError, ValueError):
+                fanout = length = math.nan
+            if not (math.isfinite(fanout) and math.isfinite(length)):
+                raise LibertyError(f"{where}: fanout_length ({arguments[0]}, {arguments[1]}) "
+                                   "is not two numbers")
+            pairs.append((fanout, length))
+        if not pairs:
+            raise LibertyError(f"{where}: missing attribute fanout_length")
+        fanouts = [fanout for fanout, _ in pairs]
+        if len(set(fanouts)) != len(fanouts):
+            raise LibertyError(f"{where}: fanout_length gives a fanout twice")
+        entry["fanout_length"] = sorted(pairs)
+        groups[name] = entry
+    return groups
+
+
+def wire_load_group(library, name=None):
+    """The named group, or the library's default_wire_load when no name is given."""
+    if name is None:
+        name = _optional(library, "default_wire_load")
+        if name is None:
+            raise LibertyError(f"{_where(library)}: no wire_load group was named and the library "
+                               "has no attribute default_wire_load")
+    groups = wire_load_groups(library)
+    if name not in groups:
+        known = ", ".join(sorted(groups)) or "none"
+        raise LibertyError(f"wire_load group {name} is missing from {_where(library)} "
+                           f"(groups: {known})")
+    return dict(groups[name], name=name)
 
 
 # ---------------------------------------------------------------------------
 # Cells and pins
 # ---------------------------------------------------------------------------
+
+def cell_names(library):
+    return [str(_text(group.args[0])) for group in library.get_groups("cell") if group.args]
+
 
 def find_cell(library, cell):
     matches = [group for group in library.get_groups("cell")

@@ -353,18 +353,32 @@ class Timing:
     worst_slack: float
 
 
-def log_sections(text):
-    sections = {}
+def split_log(text, marker, name=lambda match: match.group(1)):
+    """Lines of a log by the marker line that opens each section.
+
+    Lines before the first marker go under None. A section opened twice
+    raises ValueError naming it.
+    """
+    sections = {None: []}
     current = None
     for line in text.splitlines():
-        match = MARKER.match(line)
+        match = marker.match(line)
         if match:
-            current = match.group(1)
+            current = name(match)
             if current in sections:
-                raise MapcheckError(f"OpenSTA log has section {current} twice")
+                raise ValueError(f"OpenSTA log has section {current} twice")
             sections[current] = []
-        elif current is not None:
+        else:
             sections[current].append(line)
+    return sections
+
+
+def log_sections(text):
+    try:
+        sections = split_log(text, MARKER)
+    except ValueError as error:
+        raise MapcheckError(str(error)) from None
+    sections.pop(None)
     return sections
 
 

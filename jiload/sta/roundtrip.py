@@ -9,8 +9,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from jiload.dcalc.stage import Calculator, StageError
 from jiload.liberty import reader
-from jiload.sta.mapcheck import (MapcheckError, fill_template, require_tool, sta_script,
+from jiload.sta.mapcheck import (MapcheckError, fill_template, require_tool, split_log, sta_script,
                                   tool_environment)
 from jiload.wires import wireload as wireload_table
 
@@ -103,17 +104,10 @@ class NetReport:
 
 
 def log_sections(text, group):
-    sections = {None: []}
-    current = None
-    for line in text.splitlines():
-        match = MARKER.match(line)
-        if match:
-            current = match.group(2) or match.group(3) or match.group(1)
-            if current in sections:
-                raise RoundtripError(f"{group}: OpenSTA log has section {current} twice")
-            sections[current] = []
-        else:
-            sections[current].append(line)
+    try:
+        sections = split_log(text, MARKER, lambda match: match.group(2) or match.group(3) or match.group(1))
+    except ValueError as error:
+        raise RoundtripError(f"{group}: {error}") from None
     if "done" not in sections:
         raise RoundtripError(f"{group}: OpenSTA log ends before the end of the script")
     stray = [line.strip() for line in sections.pop(None) + sections.pop("done") if line.strip()]
@@ -279,10 +273,13 @@ def miss_lines(row):
             ("wire capacitance", "fF", row["sta_ff"], row["expected_ff"], row["difference"],
              row["c_passed"]),
             ("Rpi", "ohm", row["rpi_sta_ohm"], row["rpi_expected_ohm"], row["rpi_difference"],
-             row["rpi_passed"])):
+             row["rpi_passed"]),
+            ("Jiload Rpi", "ohm", row["rpi_jiload_ohm"], row["rpi_expected_ohm"],
+             row["rpi_jiload_difference"], row["rpi_jiload_passed"])):
         if passed:
             continue
-        text = f"{head}{figure} OpenSTA {sta:.6g} {unit}, expected {expected:.6g} {unit}, "
+        source = "" if figure.startswith("Jiload") else "OpenSTA "
+        text = f"{head}{figure} {source}{sta:.6g} {unit}, expected {expected:.6g} {unit}, "
         if difference is None:
             lines.append(text + "difference n/a because zero is expected")
         else:
@@ -335,6 +332,23 @@ def library_facts(liberty, cache_dir):
     return name, groups, resistance_unit
 
 
+def jiload_calculator(liberty, group, cache_dir):
+    try:
+        library = reader.read_liberty(liberty, cache_dir=cache_dir)
+        return Calculator(library, reader.wire_load_group(library, group))
+    except (reader.LibertyError, StageError) as error:
+        raise RoundtripError(f"{group}: {error}") from None
+
+
+def jiload_rpi(calculator, fanout, where):
+    """Rpi of the test net from Jiload's pi model, one value an output edge."""
+    try:
+        stages = calculator.arc(DRIVER, "X", "A", 0.0, fanout, sink_cell=LOAD, sink_pin="A")
+    except (StageError, ValueError, ArithmeticError) as error:
+        raise RoundtripError(f"{where}: Jiload: {error}") from None
+    return [stage.rpi for stage in stages.values()]
+
+
 def roundtrip(liberty, wireload_path, out, cache_dir=reader.CACHE_DIR):
     liberty = Path(liberty).resolve()
     out = Path(out).resolve()
@@ -361,6 +375,7 @@ def roundtrip(liberty, wireload_path, out, cache_dir=reader.CACHE_DIR):
     rows = []
     for group, (layer, figures) in zip(groups, wireload["layers"].items()):
         reports = run_group(sta, liberty, netlist_path, library, group["name"], fanouts, folder)
+        calculator = jiload_calculator(liberty, group["name"], cache_dir)
         for fanout in fanouts:
             net = net_name(fanout)
             report = reports[net]
@@ -374,6 +389,10 @@ def roundtrip(liberty, wireload_path, out, cache_dir=reader.CACHE_DIR):
             rpi, rpi_difference, rpi_passed = rpi_verdict(
                 rpi_expected, rpi_values, report.rpi_step * resistance_unit,
                 f"{group['name']} net {net}")
+            # Jiload's own pi model of the same net, both edges
+            rpi_jiload = jiload_rpi(calculator, fanout, f"{group['name']} net {net}")
+            rpi_jiload_value, rpi_jiload_difference, rpi_jiload_passed = verdict(
+                rpi_expected, min(rpi_jiload), max(rpi_jiload))
             rows.append({
                 "group":            group["name"],
                 "layer":            layer,
@@ -391,7 +410,10 @@ def roundtrip(liberty, wireload_path, out, cache_dir=reader.CACHE_DIR):
                 "rpi_edges_ohm":    rpi_values,
                 "rpi_difference":   rpi_difference,
                 "rpi_passed":       rpi_passed,
-                "passed":           c_passed and rpi_passed,
+                "rpi_jiload_ohm":   rpi_jiload_value,
+                "rpi_jiload_difference": rpi_jiload_difference,
+                "rpi_jiload_passed": rpi_jiload_passed,
+                "passed":           c_passed and rpi_passed and rpi_jiload_passed,
             })
     return {
         "generator": "jiload roundtrip",
@@ -418,14 +440,15 @@ def table_text(record):
         "",
         f"{'group':<{width}}{'net':<{net_width}}{'fanout':>6}{'length (um)':>13}"
         f"{'C (fF)':>12}{'OpenSTA':>12}{'difference':>13}"
-        f"{'Rpi (ohm)':>12}{'OpenSTA':>12}{'difference':>13}  result",
+        f"{'Rpi (ohm)':>12}{'OpenSTA':>12}{'difference':>13}{'Jiload':>12}{'difference':>13}  result",
     ]
     for row in record["nets"]:
         lines.append(
             f"{row['group']:<{width}}{row['net']:<{net_width}}{row['fanout']:>6}"
             f"{row['length_um']:>13.4f}{row['expected_ff']:>12.6f}{row['sta_ff']:>12.6f}"
             f"{percent(row['difference']):>13}{row['rpi_expected_ohm']:>12.4f}"
-            f"{row['rpi_sta_ohm']:>12.4f}{percent(row['rpi_difference']):>13}  "
+            f"{row['rpi_sta_ohm']:>12.4f}{percent(row['rpi_difference']):>13}"
+            f"{row['rpi_jiload_ohm']:>12.4f}{percent(row['rpi_jiload_difference']):>13}  "
             f"{'pass' if row['passed'] else 'MISS'}")
     return "\n".join(lines) + "\n"
 

@@ -112,7 +112,11 @@ def slope(table):
 def length_um(wireload, fanout):
     """Wire length of a net, as OpenSTA's wire_load lookup gives it."""
     entries = [(entry["fanout"], entry["mean_um"]) for entry in wireload["table"]]
-    rate = wireload["slope_um"]
+    return fanout_length(entries, wireload["slope_um"], fanout)
+
+
+def fanout_length(entries, rate, fanout):
+    """Length at a fanout from sorted (fanout, length) pairs and the slope beyond them."""
     first_fanout, first_length = entries[0]
     last_fanout, last_length = entries[-1]
     if fanout < first_fanout:

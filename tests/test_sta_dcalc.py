@@ -1,0 +1,278 @@
+# ---------------------------------------------------------------------------
+# test_sta_dcalc.py  OpenSTA gate and wire figures for the parity run
+# ---------------------------------------------------------------------------
+
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from jiload.sta import dcalc
+from jiload.sta.dcalc import Driver, StaDcalcError
+
+CASES = Path(__file__).parent / "cases" / "sta_dcalc"
+KIT_LOG = CASES / "kit_li1.txt"
+PS_LOG = CASES / "ps_ff_li1.txt"
+PS_LIBERTY = CASES / "jiload_ps_ff.lib"
+
+NS_UNITS = {"time": 1e-9, "capacitance": 1e-12, "resistance": 1e3}
+PS_UNITS = {"time": 1e-12, "capacitance": 1e-15, "resistance": 1.0}
+
+
+def driver(instance, cell, related, pin, sense, timing_type, slew, port, fanout):
+    return Driver(instance, f"sky130_fd_sc_hd__{cell}", related, pin, sense, timing_type, slew,
+                  fanout, port, f"{instance}_out",
+                  tuple(f"{instance}_load{number}" for number in range(1, fanout + 1)))
+
+
+# kit cells under jiload_li1, slews in ns
+KIT_PLAN = (
+    driver("a21oi",   "a21oi_1", "A1",   "Y",   "negative_unate", "combinational",
+           0.01, "in_10ps", 1),
+    driver("fa",      "fa_1",    "A",    "SUM", "negative_unate", "combinational",
+           0.01, "in_10ps", 2),
+    driver("enable",  "ebufn_2", "TE_B", "Z",   "negative_unate", "three_state_enable",
+           0.01, "in_10ps", 1),
+    driver("disable", "ebufn_2", "TE_B", "Z",   "positive_unate", "three_state_disable",
+           0.01, "in_10ps", 1),
+    driver("flop",    "dfxtp_1", "CLK",  "Q",   "non_unate",      "rising_edge",
+           0.02, "in_20ps", 1),
+)
+
+# jiload_ps_ff cells under its own jiload_li1, slews in ps
+PS_PLAN = (
+    driver("a21oi", "a21oi_1", "A1", "Y", "negative_unate", "combinational", 10.0, "in_10ps", 2),
+    driver("buf",   "buf_8",   "A",  "X", "positive_unate", "combinational", 20.0, "in_20ps", 1),
+    driver("inv",   "inv_1",   "A",  "Y", "negative_unate", "combinational", 10.0, "in_10ps", 3),
+)
+
+
+def kit_log():
+    return KIT_LOG.read_text()
+
+
+def ps_log():
+    return PS_LOG.read_text()
+
+
+def flat(mapping, prefix=()):
+    """Nested figures as one mapping from key paths to values."""
+    values = {}
+    for key, value in mapping.items():
+        if isinstance(value, dict):
+            values.update(flat(value, prefix + (key,)))
+        else:
+            values[prefix + (key,)] = value
+    return values
+
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+
+def test_netlist_lines():
+    plan = (
+        Driver("drive_a", "sky130_fd_sc_hd__nand2_1", "B", "Y", "negative_unate",
+               "combinational", 0.01, 2, "in_10ps", "net_a", ("load_a1", "load_a2")),
+        Driver("drive_b", "sky130_fd_sc_hd__inv_1", "A", "Y", "negative_unate",
+               "combinational", 0.05, 1, "in_50ps", "net_b", ("load_b1",)),
+    )
+    pins = {"sky130_fd_sc_hd__nand2_1": ("A", "B", "Y"), "sky130_fd_sc_hd__inv_1": ("A", "Y")}
+    assert dcalc.netlist(plan, "parity", pins).splitlines() == [
+        "module parity (in_10ps, in_50ps);",
+        "  input in_10ps;",
+        "  input in_50ps;",
+        "  wire net_a;",
+        "  wire net_b;",
+        "",
+        "  sky130_fd_sc_hd__nand2_1 drive_a (.A(), .B(in_10ps), .Y(net_a));",
+        "  sky130_fd_sc_hd__nand2_1 load_a1 (.A(), .B(net_a), .Y());",
+        "  sky130_fd_sc_hd__nand2_1 load_a2 (.A(), .B(net_a), .Y());",
+        "",
+        "  sky130_fd_sc_hd__inv_1 drive_b (.A(in_50ps), .Y(net_b));",
+        "  sky130_fd_sc_hd__inv_1 load_b1 (.A(net_b), .Y());",
+        "endmodule",
+    ]
+
+
+def test_netlist_refuses_a_port_with_two_slews():
+    plan = (KIT_PLAN[0], replace(KIT_PLAN[4], port="in_10ps"))
+    with pytest.raises(StaDcalcError, match="port in_10ps carries 0.01 and 0.02"):
+        dcalc.netlist(plan)
+
+
+# ---------------------------------------------------------------------------
+# Recorded logs
+# ---------------------------------------------------------------------------
+
+def test_kit_log_reads_in_si_units():
+    parsed = dcalc.parse(kit_log(), KIT_PLAN, NS_UNITS)
+    assert list(parsed) == [driver.instance for driver in KIT_PLAN]
+
+    # Delay and Slew print in ns, the driver waveform slew in fs
+    fall = parsed["a21oi"]["arcs"][0]
+    assert (fall["from"], fall["to"], fall["output"]) == ("^", "v", "fall")
+    assert fall["delay"] == pytest.approx(0.046901e-9, rel=1e-12)
+    assert fall["slew"] == pytest.approx(0.045884e-9, rel=1e-12)
+    assert fall["driver_slew"] == pytest.approx(45128.601562e-15, rel=1e-12)
+    assert fall["rpi"] == pytest.approx(508.194, rel=1e-12)
+    assert fall["c1"] == pytest.approx(3.214e-15, rel=1e-12) and fall["c2"] == 0.0
+    assert fall["ceff"] == fall["c1"]
+
+    figures = parsed["a21oi"]
+    assert figures["gate"] == pytest.approx({"rise": 117357.070312e-15, "fall": 46738.656250e-15})
+    assert figures["driver_pin_slew"]["fall"] == pytest.approx(fall["driver_slew"], rel=1e-12)
+    assert figures["input_slew"] == pytest.approx({"rise": 1e-11, "fall": 1e-11})
+    assert flat(figures["sinks"]) == pytest.approx({
+        ("a21oi_load1", "wire", "rise"): 1619.545898e-15,
+        ("a21oi_load1", "wire", "fall"): 1630.145020e-15,
+        ("a21oi_load1", "slew", "rise"): 105205.796875e-15,
+        ("a21oi_load1", "slew", "fall"): 45146.820312e-15})
+
+
+def test_ps_ff_log_reads_in_si_units():
+    parsed = dcalc.parse(ps_log(), PS_PLAN, PS_UNITS)
+    fall = parsed["a21oi"]["arcs"][0]
+    assert fall["delay"] == pytest.approx(65.299240e-12, rel=1e-12)
+    assert fall["slew"] == pytest.approx(68.720085e-12, rel=1e-12)
+    assert fall["driver_slew"] == pytest.approx(67115.5e-15, rel=1e-12)
+    assert fall["rpi"] == pytest.approx(253.021011, rel=1e-12)
+    assert fall["c1"] == pytest.approx(6.423169e-15, rel=1e-12)
+    assert parsed["buf"]["gate"]["rise"] == pytest.approx(67671.484375e-15, rel=1e-12)
+    assert list(parsed["inv"]["sinks"]) == ["inv_load1", "inv_load2", "inv_load3"]
+
+
+def test_other_groups_between_the_pins_are_skipped():
+    parsed = dcalc.parse(kit_log(), KIT_PLAN, NS_UNITS)
+    edges = {name: [(arc["from"], arc["to"], arc["output"]) for arc in parsed[name]["arcs"]]
+             for name in ("fa", "enable", "disable", "flop")}
+    assert edges == {
+        "fa":      [("^", "v", "fall"), ("v", "^", "rise")],
+        "enable":  [("v", "Z1", "rise"), ("v", "Z0", "fall")],
+        "disable": [("^", "0Z", "rise"), ("^", "1Z", "fall")],
+        "flop":    [("^", "^", "rise"), ("^", "v", "fall")],
+    }
+    assert parsed["fa"]["arcs"][1]["delay"] == pytest.approx(0.607985e-9, rel=1e-12)
+
+    # the disable group's transition table is a scalar zero
+    assert [arc["slew"] for arc in parsed["disable"]["arcs"]] == [0.0, 0.0]
+    assert parsed["enable"]["arcs"][0]["delay"] == pytest.approx(0.096286e-9, rel=1e-12)
+
+
+PI_A21OI = "Pi model C2=0.000000 Rpi=0.508194 C1=0.003214, Ceff=0.003214\n"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Driver waveform slew = 45128.601562\n", "",
+     "jiload_li1 driver a21oi: report_dcalc arc \\^ -> v gives no driver_slew"),
+    ("Delay = 0.046901\n", "Delay = 0.0469x1\n",
+     "jiload_li1 driver a21oi: report_dcalc: cannot read 'Delay = 0.0469x1'"),
+    (PI_A21OI, PI_A21OI.replace("0.508194", "0.51"), "Rpi with fewer than 6 decimals"),
+    (PI_A21OI, PI_A21OI.replace("0.508194", "0.508x94"), "cannot read 'Pi model"),
+    ("Delay = 0.046901\n", "Delay = 0.046901\nDelay = 0.046901\n", "gives delay twice"),
+    ("sink a21oi_load1 wire 1619.545898 1630.145020\n", "",
+     "jiload_li1 driver a21oi: graph figures give no wire for sink a21oi_load1"),
+    ("gate 117357.070312 46738.656250\n", "gate 117357.070312\n",
+     "jiload_li1 driver a21oi: graph figures: cannot read 'gate 117357.070312'"),
+    ("Arc sense: non_unate\n", "Arc sense: positive_unate\n",
+     "driver flop: report_dcalc prints 0 non_unate Reg Clk to Q groups"),
+    ("Arc sense: positive_unate\nArc type: combinational\n",
+     "Arc sense: negative_unate\nArc type: combinational\n",
+     "driver fa: report_dcalc prints 2 negative_unate combinational groups"),
+    ("Cell: sky130_fd_sc_hd__dfxtp_1\n", "Cell: sky130_fd_sc_hd__dfxtp_2\n",
+     "driver flop: report_dcalc names cell sky130_fd_sc_hd__dfxtp_2"),
+    ("Library: sky130_fd_sc_hd__tt_025C_1v80\nCell: sky130_fd_sc_hd__dfxtp_1\n",
+     "Library: jiload__tt_025C_1v80\nCell: sky130_fd_sc_hd__dfxtp_1\n",
+     "driver flop: report_dcalc cell comes from jiload__tt_025C_1v80"),
+    ("==== dcalc report flop\n", "==== dcalc report flip\n",
+     "jiload_li1 driver flop: OpenSTA log has no report section"),
+    ("==== dcalc report fa\n", "==== dcalc graph a21oi\n", "section graph a21oi twice"),
+    ("==== dcalc done\n", "", "OpenSTA log ends before the end of the script"),
+    ("==== dcalc setup\n", "Warning: cell has no timing\n==== dcalc setup\n",
+     "OpenSTA printed 'Warning: cell has no timing' before the reports"),
+    (" time 1ns\n", " time 1ps\n", "jiload_li1: the library's time unit is 1ps"),
+])
+def test_garbled_log_fails(old, new, message):
+    text = kit_log()
+    assert old in text
+    with pytest.raises(StaDcalcError, match=message):
+        dcalc.parse(text.replace(old, new, 1), KIT_PLAN, NS_UNITS)
+
+
+# ---------------------------------------------------------------------------
+# Input slews
+# ---------------------------------------------------------------------------
+
+def test_input_slews_equal_to_the_given_ones_pass():
+    dcalc.check_input_slews(dcalc.parse(kit_log(), KIT_PLAN, NS_UNITS), KIT_PLAN)
+
+
+def test_input_slew_slowed_by_the_port_net_fails():
+    # a21oi_1 A1 with the port net left under jiload_li1
+    text = kit_log().replace("input_slew 10000.000000 10000.000000\n",
+                             "input_slew 12247.164062 12264.345703\n", 1)
+    parsed = dcalc.parse(text, KIT_PLAN, NS_UNITS)
+    with pytest.raises(StaDcalcError, match="driver a21oi: OpenSTA holds a rise slew of "
+                                            "1.22472e-11 s at A1, but 1e-11 s was given"):
+        dcalc.check_input_slews(parsed, KIT_PLAN)
+
+
+# ---------------------------------------------------------------------------
+# OpenSTA runs
+# ---------------------------------------------------------------------------
+
+def ps_run(tmp_path, plan, liberty=PS_LIBERTY, groups=("jiload_li1",)):
+    return dcalc.run([liberty], {group: "jiload_ps_ff" for group in groups}, plan, tmp_path,
+                     PS_UNITS)
+
+
+def test_run_keeps_each_group_apart(tmp_path, monkeypatch):
+    monkeypatch.setenv("JILOAD_JOBS", "2")
+    result = ps_run(tmp_path, PS_PLAN, groups=("jiload_li1", "jiload_met2"))
+    assert result["jiload_li1"] == dcalc.parse(ps_log(), PS_PLAN, PS_UNITS)
+    li1, met2 = result["jiload_li1"]["buf"], result["jiload_met2"]["buf"]
+    assert met2["arcs"][0]["c1"] < li1["arcs"][0]["c1"]
+    assert met2["arcs"][0]["rpi"] < li1["arcs"][0]["rpi"] / 50
+    assert (tmp_path / "jiload_met2" / "sta.log").is_file()
+
+
+def test_ns_and_ps_libraries_give_the_same_figures(tmp_path):
+    plan = tuple(replace(driver, slew=driver.slew / 1000) for driver in PS_PLAN)
+    ns = dcalc.run([Path(__file__).parents[1] / "lib" / "jiload__tt_025C_1v80.lib"],
+                   {"jiload_li1": "jiload__tt_025C_1v80"}, plan, tmp_path, NS_UNITS)["jiload_li1"]
+    ps = dcalc.parse(ps_log(), PS_PLAN, PS_UNITS)
+
+    # six decimals of ns, pF and kohm
+    steps = {"c2": 1e-18, "c1": 1e-18, "ceff": 1e-18, "rpi": 1e-3, "delay": 1e-15,
+             "slew": 1e-15, "driver_slew": 1e-20}
+    for name in ps:
+        for ns_arc, ps_arc in zip(ns[name]["arcs"], ps[name]["arcs"], strict=True):
+            for key, step in steps.items():
+                assert ns_arc[key] == pytest.approx(ps_arc[key], rel=1e-5, abs=step), (name, key)
+        assert ns[name]["gate"] == pytest.approx(ps[name]["gate"], rel=1e-5)
+        assert flat(ns[name]["sinks"]) == pytest.approx(flat(ps[name]["sinks"]), rel=1e-5)
+
+
+def test_two_matching_timing_groups_fail(tmp_path):
+    text = PS_LIBERTY.read_text()
+    start = text.index('cell ("sky130_fd_sc_hd__inv_1")')
+    opening = text.index("            timing () {\n", start)
+    closing = text.index("\n            }\n", opening) + len("\n            }\n")
+    liberty = tmp_path / "twice.lib"
+    liberty.write_text(text[:closing] + text[opening:closing] + text[closing:])
+
+    with pytest.raises(StaDcalcError, match="driver inv: 2 timing edges are negative_unate "
+                                            "combinational from A to Y, expected one"):
+        ps_run(tmp_path / "run", PS_PLAN[2:], liberty)
+
+
+def test_no_matching_timing_group_fails(tmp_path):
+    plan = (replace(PS_PLAN[2], sense="positive_unate"),)
+    with pytest.raises(StaDcalcError, match="driver inv: 0 timing edges are positive_unate"):
+        ps_run(tmp_path, plan)
+
+
+def test_bad_job_count_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("JILOAD_JOBS", "0")
+    with pytest.raises(StaDcalcError, match="JILOAD_JOBS"):
+        ps_run(tmp_path, PS_PLAN)

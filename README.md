@@ -21,7 +21,7 @@ The flow needs these tools on PATH and the sky130A kit at `$PDK_ROOT`.
 | ngspice 45 with libngspice | every simulation, through one shared-library session per worker |
 | Yosys | synthesis of the placed designs, and mapping of a small design onto the written Liberty |
 | OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | placement of the designs on sky130hd, and the Steiner length of each net |
-| OpenSTA (`sta`) | timing of the mapped design, and the wire-load round trip |
+| OpenSTA (`sta`) | timing of the mapped design, the wire-load round trip, and the figures that the delay calculator is compared with |
 | `signoff` | the project's sign-off of the written Liberty |
 
 `signoff run signoff/jiload.toml` judges the written Liberty against fresh ngspice runs. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` passed every check that is not listed in `signoff/pending`. It also plants each fault of `tests/faults/` in a copy of the project, and the check that the fault names must fail there.
@@ -38,10 +38,11 @@ Each step writes one folder under `build/`, which is never committed.
 | `make wireload` | `build/wireload/wireload.json` and `wireload.md`, the fanout-length table, its slope and each layer's per-unit R and C |
 | `make models` | `build/models/CORNER.spice`, the corner's fet models as `.include` lines into the kit |
 | `make lib` | `build/lib/jiload__CORNER.lib` with the wire_load groups `jiload_li1`, `jiload_met1` and `jiload_met2`, `states.json` and the characterisation report |
-| `make roundtrip` | `build/wireload/roundtrip.json`, the wire capacitance of each group read back through OpenSTA against `wireload.json` |
+| `make roundtrip` | `build/wireload/roundtrip.json`, the wire capacitance and Rpi of each group read back through OpenSTA and Jiload against `wireload.json` |
+| `make dcalc` | `build/dcalc/dcalc.md` and `parity.json`, Jiload's delay calculator against OpenSTA's `report_dcalc` on every arc of the kit's Liberty and of the project's, within 3% |
 | `make mapcheck` | `build/mapcheck/`, a design mapped by Yosys onto the written Liberty and timed by OpenSTA |
 | `make signoff` | `build/signoff/jiload/report.json` |
-| `make bench` | prints the throughput of the worker pool |
+| `make bench` | prints the throughput of the worker pool, and the time of the delay calculator against OpenSTA on the placed designs |
 | `make publish` | copies the Liberty to `lib/` and the short reports to `reports/` |
 
-The steps `dcalc`, `study`, `paths` and `sizing` are not built yet and stop with an error. Every part that is not built stands in `signoff/pending` with its reason.
+`jiload dcalc` computes one arc of a cell under a wire_load group and prints every figure of the driver and each sink (doc/dcalc.rst). The steps `study`, `paths` and `sizing` are not built yet and stop with an error. Every part that is not built stands in `signoff/pending` with its reason.
