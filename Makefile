@@ -66,8 +66,9 @@ test: unit
 	diff -u reports/wires.md build/wires/wires.md
 	signoff run signoff/jiload.toml
 
-bench: cells models
+bench: cells models placement lib
 	$(JILOAD) bench --corner $(CORNER)
+	$(JILOAD) dcalcbench
 
 # committed views: the Liberty and the short reports
 publish:

@@ -79,7 +79,8 @@ both tools share it. Table 2 gives the choice of method.
        or Rpi = 0
      - Table at Ceff = C1 + C2, wire delay by plain Elmore
    * - zero_c2
-     - C2 < 10\ :sup:`-3` C1 (every cell without a driver pin capacitance)
+     - C2 < 10\ :sup:`-3` C1 and the load not lumped (a cell without a
+       driver pin capacitance on li1, or on a long met1 or met2 net)
      - Ceff = C1, gate delay at the driver pin's threshold crossing of the
        one-pole waveform
    * - pi
@@ -115,10 +116,17 @@ its own cells. OpenSTA runs one process per group, because a session keeps
 the first group it is given. Each driver keeps one timing edge into its
 output pin and every other edge into that pin is disabled with
 ``set_disable_timing``, so the pin slew and the wire figures belong to the
-tested timing group. The driver's input net carries ``set_load 0``, and the
-run fails unless the slew that OpenSTA holds at the driver's input pin equals
-the given slew within single-precision rounding. Table 3 gives the figures
-and where OpenSTA's come from.
+tested timing group. OpenSTA builds every wire-load net as a balanced tree
+until operating conditions are set, so the script sets the cells' library's
+default operating conditions, whose tree_type both tools then use. The
+driver's input net carries ``set_load 0``, and the run fails unless the slew
+that OpenSTA holds at the driver's input pin equals the given slew within
+single-precision rounding. The run covers the timing types combinational,
+three_state_enable, three_state_disable, rising_edge and falling_edge. It
+leaves the checks (setup, hold, pulse width and the like) out, as they have
+no stage, and stops on any other type (preset and clear, which OpenSTA 3.1.0
+leaves disabled, and latch arcs). Table 3 gives the figures and where
+OpenSTA's come from.
 
 .. list-table:: Table 3. Compared figures
    :header-rows: 1
@@ -128,7 +136,7 @@ and where OpenSTA's come from.
      - OpenSTA source
      - Judged as
    * - C2, C1
-     - ``report_dcalc -digits 6`` Pi model line, library capacitance unit
+     - ``report_dcalc -digits 10`` Pi model line, library capacitance unit
      - difference over C1 + C2
    * - Rpi, Ceff
      - same line, library resistance and capacitance units
@@ -164,20 +172,22 @@ a21oi_1 the project's A1 capacitance (2.622 fF falling against the kit's
 =========
 
 ``reports/dcalc.md`` holds the worst and median difference of each figure on
-each Liberty and the net of the worst, with the run that made it. Every
-figure of both Liberties lay within 0.031% of OpenSTA's, the worst being Rpi,
-whose printed six decimals of kohm round a 1.6 ohm met2 Rpi by 0.03%. The
-kit run has 576 drivers a group (3456 arcs and 18144 sinks over the three
-groups) and the project run 168.
+each Liberty and the net of the worst, with the run that made it. The kit
+run has 576 drivers a group (3456 arcs and 18144 sinks over the three
+groups) and the project run 168. ``report_dcalc`` is read with ten digits,
+because six decimals of kohm round a 1.6 ohm met2 Rpi by 0.03% and would take
+the whole 3% band below about 17 mohm.
 
 5 Resistance round trip
 =======================
 
 ``jiload roundtrip`` compares, for every net of its sample in every group,
 the Rpi that ``report_dcalc`` prints and the Rpi of Jiload's own pi model
-with r L / f\ :sup:`2` from ``wireload.json``, within 0.5%. Jiload's Rpi
-agreed within 0.00002% on every net of the run recorded in
-``reports/wireload.md``'s step (``make roundtrip``).
+with r L / f\ :sup:`2` from ``wireload.json``, within 0.5%. In the run of
+``make roundtrip`` made for this step on 2026-12-19, Jiload's Rpi agreed
+within 0.00002% on all 24 nets (3 groups at fanouts 1 to 7 and 14), and a
+Jiload Rpi planted twice too large missed on every net in
+``tests/test_roundtrip.py``.
 
 6 Second calculation
 ====================

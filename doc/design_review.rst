@@ -369,8 +369,9 @@ groups.
 
 The wire step (Wire R and C) was reviewed after it was first built, because
 Magic could not give the extracted RC network that the plan names for the
-playback. The wire-load step (Wire-load model) was reviewed after it was
-first built as well. For each, one reviewer with no part in the step was
+playback. The wire-load step (Wire-load model) and the delay calculator
+(Wire-load delay calculator) were reviewed after they were first built as
+well. For each, one reviewer with no part in the step was
 given the requirements of the step and the change, ran its own probes of the
 tools, and reported the findings that Table 4 sums up, one row per reviewed
 change.
@@ -446,6 +447,43 @@ change.
        calculation, digits just too coarse fail, a table of 2, 5 and 9 gets
        nets at 1, 3 and 7. ``tests/test_wireload.py``: a net given twice
        fails.
+   * - Wire-load delay calculator (``jiload dcalc``, ``jiload parity``).
+       Jiload's own calculator after OpenSTA's dmp_ceff_elmore, the 3%
+       parity run with ``report_dcalc`` on the kit's and the project's
+       Liberty, Jiload's Rpi in the round trip, and the fault
+       ``drop_wire_resistance``. The kit's cells are read beside a cut of
+       the project's Liberty holding only its groups, and each driver keeps
+       one timing edge into its output pin.
+     - Medium: OpenSTA 3.1.0 builds every wire-load net as a balanced tree
+       until operating conditions are set, so the parity run could not see
+       tree_type (project Liberty with worst_case_tree, li1 fanout 14: Rpi
+       15153.5 ohm in Jiload against 77.3 ohm, 798 of 1280 figures missed).
+       Medium: a pin's rise_capacitance_range was ignored (inv_1 A with a
+       range of 2 to 6 fF: C1 3.015 fF against 6.592 fF, 40 of 48 figures
+       missed). Medium: ``reports/dcalc.md`` was not written yet and a
+       round-trip figure cited a report without it. Low: the report parser
+       could not read a one-dimensional table block. Low: preset, clear and
+       latch arcs fell outside the plan without a word (dfrtp_1 RESET_B to Q
+       188.7 ps in Jiload, 0 in OpenSTA). Low: six printed digits round a
+       1.6 ohm Rpi by 0.03% and take the whole band below about 17 mohm.
+       Low: the method table and the printed C2 of moment rounding misled.
+       Sound: the shipped run (78120 figures within 0.031%), other
+       thresholds and derates, a driver pin capacitance in the full method,
+       ebufn_2 to fanout 80, non-unate and falling-edge arcs, long, short and
+       zero-length wires, slews outside the index, groups and sinks in other
+       libraries and units, the input-slew check and both faults.
+     - The script sets the cells' library's default operating conditions.
+       The upper end of a capacitance range is taken, as OpenSTA's max
+       analysis does. ``reports/dcalc.md`` is published and the round-trip
+       figure names its run. The parser reads one-dimensional blocks. The
+       plan stops on a delay timing type it does not cover. ``report_dcalc``
+       is read with ten digits. The method table and ``jiload dcalc``'s C2
+       were reworded.
+     - ``tests/test_parity.py``: worst_case_tree and best_case_tree agree
+       with OpenSTA, a capacitance range of 2 to 6 fF gives C1 at 6 fF and
+       agrees, and dfrtp_1's clear arc is refused.
+       ``tests/test_sta_dcalc.py``: a one-axis table block is read and a
+       garbled one fails.
 
 
 5 Findings of the review of the revised plan
@@ -489,7 +527,8 @@ needs. The delay calculator carries DR-14 to DR-16.
        driver waveform slew is printed in fs. Without ``-digits 6`` Rpi is
        0.01 for 0.013395 kohm.
      - high
-     - ``report_dcalc -digits 6``, each line read in its own unit.
+     - ``report_dcalc`` is read with ``-digits 10`` (six would round a
+       1.6 ohm Rpi by 0.03%), each line in its own unit.
      - ``tests/test_sta_dcalc.py`` parses two recorded logs made after
        ``set_cmd_units -time fs``, one in ns and pF and one in ps, fF and
        ohm, to SI units, and fails on an Rpi of fewer than six decimals.

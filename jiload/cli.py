@@ -19,6 +19,7 @@ COMMANDS = {
     "bench":     ("jiload.spice.bench",          "measure the simulation throughput of the worker pool"),
     "dcalc":     ("jiload.dcalc.run",            "compute one arc of a cell under a wire_load group"),
     "parity":    ("jiload.sta.parity",           "compare the delay calculator with OpenSTA on every arc"),
+    "dcalcbench": ("jiload.sta.dcalc_bench",     "time the delay calculator against OpenSTA on the placed designs"),
 }
 
 # steps of the data flow that later issues build

@@ -341,7 +341,7 @@ def circle_and_line(x):
 
 def test_newton_raphson():
     x = solve.newton_raphson([5.0, 1.0], circle_and_line, 1e-10, 50)
-    assert x.tolist() == pytest.approx([4.0, 3.0], rel=1e-9)
+    assert x == pytest.approx([4.0, 3.0], rel=1e-9)
 
 
 def test_newton_raphson_singular_jacobian_fails():
@@ -694,3 +694,9 @@ def test_unknown_arc_and_edge_fail(tmp_path):
         calc.arc("sky130_fd_sc_hd__inv_1", "Y", "B", 80 * PS, 1)
     with pytest.raises(stage.StageError, match="edge 'up' is not rise or fall"):
         stage.thresholds(calc.settings, "up")
+
+
+def test_linear_solve_three_by_three_with_a_pivot():
+    # zero in the first pivot place forces a row swap; x = (1, -2, 3)
+    matrix = [[0.0, 2.0, 1.0], [1.0, 1.0, 1.0], [2.0, -1.0, 3.0]]
+    assert solve.linear_solve(matrix, [-1.0, 2.0, 13.0]) == pytest.approx([1.0, -2.0, 3.0], rel=1e-12)

@@ -571,3 +571,51 @@ def test_opensta_reads_the_cases_without_warnings(tmp_path):
     assert [line for line in lines if "Warning" in line or "Error" in line] == []
     assert sorted(line.split()[1] for line in lines if line.startswith("cell ")) == [
         f"jiload_case_{name}/{cell}" for name in ("derate_half", "ps_ff") for cell in sorted(CASE_CELLS)]
+
+
+# ---------------------------------------------------------------------------
+# Library view
+# ---------------------------------------------------------------------------
+
+def test_view_gives_what_the_parsed_library_gives(small, cache):
+    view = reader.library_view(SMALL, cache_dir=cache)
+    assert reader.library_settings(view) == reader.library_settings(small)
+    assert reader.cell_names(view) == reader.cell_names(small)
+    for cell in reader.cell_names(small):
+        assert reader.cell_pins(view, cell) == reader.cell_pins(small, cell)
+        for pin in reader.cell_pins(small, cell):
+            arcs = reader.timing_tables(small, cell, pin["name"])
+            viewed = reader.timing_tables(view, cell, pin["name"])
+            assert [arc["related_pin"] for arc in viewed] == [arc["related_pin"] for arc in arcs]
+            for arc, seen in zip(arcs, viewed):
+                for kind, table in arc["tables"].items():
+                    assert seen["tables"][kind].lookup(*(0.1 for _ in table.axes)) == \
+                        table.lookup(*(0.1 for _ in table.axes))
+
+
+def test_view_is_read_back_from_the_cache(cache):
+    first = reader.library_view(SMALL, cache_dir=cache)
+    entries = list(Path(cache).glob("*.view.pickle"))
+    assert len(entries) == 1
+    second = reader.library_view(SMALL, cache_dir=cache)
+    assert second is not first
+    assert reader.cell_names(second) == reader.cell_names(first)
+
+
+def test_view_keeps_a_cell_error_until_the_cell_is_asked_for(tmp_path, cache):
+    path = variant(tmp_path, 'function : "!A";', 'no_function : "!A";', name="no_function.lib")
+    view = reader.library_view(path, cache_dir=cache)
+    assert "test_inv" in reader.cell_names(view)
+    with pytest.raises(LibertyError, match="missing attribute function"):
+        reader.cell_pins(view, reader.cell_names(view)[0])
+    with pytest.raises(LibertyError, match="cell nokit_inv is missing"):
+        reader.cell_pins(view, "nokit_inv")
+
+
+def test_a_stale_view_entry_is_replaced(tmp_path, cache):
+    view = reader.library_view(SMALL, cache_dir=cache)
+    [entry] = Path(cache).glob("*.view.pickle")
+    entry.write_bytes(b"not a pickle")
+    again = reader.library_view(SMALL, cache_dir=cache)
+    assert reader.cell_names(again) == reader.cell_names(view)
+    assert entry.read_bytes() != b"not a pickle"

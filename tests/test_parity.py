@@ -260,3 +260,69 @@ def test_ps_ff_case_gives_the_figures_of_the_ns_library(tmp_path):
         assert ps_stage[edge].gate_delay == pytest.approx(ns_stage[edge].gate_delay, rel=1e-6)
         assert ps_stage[edge].sinks[0].wire_delay == pytest.approx(ns_stage[edge].sinks[0].wire_delay,
                                                                    rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Tree types and capacitance ranges
+# ---------------------------------------------------------------------------
+
+def case_variant(path, old, new):
+    text = (CASES / "ps_ff.lib").read_text()
+    assert text.count(old) >= 1, old
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("tree", ["worst_case_tree", "best_case_tree"])
+def test_tree_type_agrees_with_opensta(tree, tmp_path):
+    # OpenSTA keeps the balanced tree unless the operating conditions are set
+    liberty = case_variant(tmp_path / f"{tree}.lib", 'tree_type   : "balanced_tree";',
+                           f'tree_type   : "{tree}";')
+    inv = "sky130_fd_sc_hd__inv_1"
+    drivers = [sta_dcalc.Driver(instance=f"d{fanout}", cell=inv, related_pin="A", pin="Y",
+                                sense="negative_unate", timing_type="combinational", slew=100.0,
+                                fanout=fanout, port="slew_0", net=f"n{fanout}",
+                                sinks=tuple(f"d{fanout}_s{sink}" for sink in range(fanout)))
+               for fanout in (1, 4, 14)]
+    _, items = parity.parity(tree, liberty, liberty, [inv], tmp_path, names=["case_wire"],
+                             drivers=drivers)
+    worst = parity.worst(items)
+    assert worst.passed, f"{worst.where()} {worst.figure}: {worst.jiload} against {worst.opensta}"
+    rpi = [entry.opensta for entry in items if entry.figure == "Rpi"]
+    assert (min(rpi) == 0.0) == (tree == "best_case_tree")
+
+
+def test_capacitance_range_takes_its_upper_end(tmp_path):
+    # inv_1 A with a range of 2 to 6 fF on both edges
+    text = (CASES / "ps_ff.lib").read_text()
+    start = text.index('cell ("sky130_fd_sc_hd__inv_1")')
+    pin = text.index('pin ("A")', start)
+    head, tail = text[:pin], text[pin:]
+    tail = tail.replace("            rise_capacitance", "            rise_capacitance_range (2, 6);\n"
+                        "            rise_capacitance", 1)
+    tail = tail.replace("            fall_capacitance", "            fall_capacitance_range (2, 6);\n"
+                        "            fall_capacitance", 1)
+    liberty = tmp_path / "range.lib"
+    liberty.write_text(head + tail)
+
+    library = reader.read_liberty(liberty)
+    [pin_a] = [entry for entry in reader.cell_pins(library, "sky130_fd_sc_hd__inv_1") if entry["name"] == "A"]
+    assert pin_a["rise_capacitance_range"] == (2.0, 6.0)
+
+    inv = "sky130_fd_sc_hd__inv_1"
+    drivers = [sta_dcalc.Driver(instance="d1", cell=inv, related_pin="A", pin="Y",
+                                sense="negative_unate", timing_type="combinational", slew=100.0,
+                                fanout=1, port="slew_0", net="n1", sinks=("d1_s0",))]
+    _, items = parity.parity("range", liberty, liberty, [inv], tmp_path, names=["case_wire"],
+                             drivers=drivers)
+    c1 = [entry for entry in items if entry.figure == "C1"]
+    wire = reader.wire_load_group(library, "case_wire")
+    assert all(entry.jiload == pytest.approx(6e-15 + wire["capacitance"] * 1e-15 * 6.74945, rel=1e-6)
+               for entry in c1)
+    assert parity.worst(items).passed
+
+
+def test_uncovered_timing_type_is_refused():
+    library = reader.read_liberty(KIT)
+    with pytest.raises(parity.ParityError, match="timing_type clear is not covered"):
+        parity.plan(library, ["sky130_fd_sc_hd__dfrtp_1"], [1])

@@ -112,32 +112,32 @@ def test_kit_log_reads_in_si_units():
     # Delay and Slew print in ns, the driver waveform slew in fs
     fall = parsed["a21oi"]["arcs"][0]
     assert (fall["from"], fall["to"], fall["output"]) == ("^", "v", "fall")
-    assert fall["delay"] == pytest.approx(0.046901e-9, rel=1e-12)
-    assert fall["slew"] == pytest.approx(0.045884e-9, rel=1e-12)
-    assert fall["driver_slew"] == pytest.approx(45128.601562e-15, rel=1e-12)
-    assert fall["rpi"] == pytest.approx(508.194, rel=1e-12)
-    assert fall["c1"] == pytest.approx(3.214e-15, rel=1e-12) and fall["c2"] == 0.0
+    assert fall["delay"] == pytest.approx(0.0430407561e-9, rel=1e-12)
+    assert fall["slew"] == pytest.approx(0.0409526750e-9, rel=1e-12)
+    assert fall["driver_slew"] == pytest.approx(40393.86328125e-15, rel=1e-12)
+    assert fall["rpi"] == pytest.approx(508.1937313, rel=1e-12)
+    assert fall["c1"] == pytest.approx(2.8708475e-15, rel=1e-12) and fall["c2"] == 0.0
     assert fall["ceff"] == fall["c1"]
 
     figures = parsed["a21oi"]
-    assert figures["gate"] == pytest.approx({"rise": 117357.070312e-15, "fall": 46738.656250e-15})
+    assert figures["gate"] == pytest.approx({"rise": 106572.148438e-15, "fall": 42917.261719e-15})
     assert figures["driver_pin_slew"]["fall"] == pytest.approx(fall["driver_slew"], rel=1e-12)
     assert figures["input_slew"] == pytest.approx({"rise": 1e-11, "fall": 1e-11})
     assert flat(figures["sinks"]) == pytest.approx({
-        ("a21oi_load1", "wire", "rise"): 1619.545898e-15,
-        ("a21oi_load1", "wire", "fall"): 1630.145020e-15,
-        ("a21oi_load1", "slew", "rise"): 105205.796875e-15,
-        ("a21oi_load1", "slew", "fall"): 45146.820312e-15})
+        ("a21oi_load1", "wire", "rise"): 1532.169189e-15,
+        ("a21oi_load1", "wire", "fall"): 1456.401733e-15,
+        ("a21oi_load1", "slew", "rise"): 91328.0625e-15,
+        ("a21oi_load1", "slew", "fall"): 40409.636719e-15})
 
 
 def test_ps_ff_log_reads_in_si_units():
     parsed = dcalc.parse(ps_log(), PS_PLAN, PS_UNITS)
     fall = parsed["a21oi"]["arcs"][0]
-    assert fall["delay"] == pytest.approx(65.299240e-12, rel=1e-12)
-    assert fall["slew"] == pytest.approx(68.720085e-12, rel=1e-12)
+    assert fall["delay"] == pytest.approx(65.2992401123e-12, rel=1e-12)
+    assert fall["slew"] == pytest.approx(68.7200851440e-12, rel=1e-12)
     assert fall["driver_slew"] == pytest.approx(67115.5e-15, rel=1e-12)
-    assert fall["rpi"] == pytest.approx(253.021011, rel=1e-12)
-    assert fall["c1"] == pytest.approx(6.423169e-15, rel=1e-12)
+    assert fall["rpi"] == pytest.approx(253.0210113525, rel=1e-12)
+    assert fall["c1"] == pytest.approx(6.4231691360e-15, rel=1e-12)
     assert parsed["buf"]["gate"]["rise"] == pytest.approx(67671.484375e-15, rel=1e-12)
     assert list(parsed["inv"]["sinks"]) == ["inv_load1", "inv_load2", "inv_load3"]
 
@@ -152,28 +152,28 @@ def test_other_groups_between_the_pins_are_skipped():
         "disable": [("^", "0Z", "rise"), ("^", "1Z", "fall")],
         "flop":    [("^", "^", "rise"), ("^", "v", "fall")],
     }
-    assert parsed["fa"]["arcs"][1]["delay"] == pytest.approx(0.607985e-9, rel=1e-12)
+    assert parsed["fa"]["arcs"][1]["delay"] == pytest.approx(0.6079848409e-9, rel=1e-12)
 
     # the disable group's transition table is a scalar zero
     assert [arc["slew"] for arc in parsed["disable"]["arcs"]] == [0.0, 0.0]
-    assert parsed["enable"]["arcs"][0]["delay"] == pytest.approx(0.096286e-9, rel=1e-12)
+    assert parsed["enable"]["arcs"][0]["delay"] == pytest.approx(0.0962863266e-9, rel=1e-12)
 
 
-PI_A21OI = "Pi model C2=0.000000 Rpi=0.508194 C1=0.003214, Ceff=0.003214\n"
+PI_A21OI = "Pi model C2=0.0000000000 Rpi=0.5081937313 C1=0.0028708475, Ceff=0.0028708475\n"
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("Driver waveform slew = 45128.601562\n", "",
+    ("Driver waveform slew = 40393.8632812500\n", "",
      "jiload_li1 driver a21oi: report_dcalc arc \\^ -> v gives no driver_slew"),
-    ("Delay = 0.046901\n", "Delay = 0.0469x1\n",
-     "jiload_li1 driver a21oi: report_dcalc: cannot read 'Delay = 0.0469x1'"),
-    (PI_A21OI, PI_A21OI.replace("0.508194", "0.51"), "Rpi with fewer than 6 decimals"),
-    (PI_A21OI, PI_A21OI.replace("0.508194", "0.508x94"), "cannot read 'Pi model"),
-    ("Delay = 0.046901\n", "Delay = 0.046901\nDelay = 0.046901\n", "gives delay twice"),
-    ("sink a21oi_load1 wire 1619.545898 1630.145020\n", "",
+    ("Delay = 0.0430407561\n", "Delay = 0.04304x7561\n",
+     "jiload_li1 driver a21oi: report_dcalc: cannot read 'Delay = 0.04304x7561'"),
+    (PI_A21OI, PI_A21OI.replace("0.5081937313", "0.51"), "Rpi with fewer than 6 decimals"),
+    (PI_A21OI, PI_A21OI.replace("0.5081937313", "0.508x94"), "cannot read 'Pi model"),
+    ("Delay = 0.0430407561\n", "Delay = 0.0430407561\nDelay = 0.0430407561\n", "gives delay twice"),
+    ("sink a21oi_load1 wire 1532.169189 1456.401733\n", "",
      "jiload_li1 driver a21oi: graph figures give no wire for sink a21oi_load1"),
-    ("gate 117357.070312 46738.656250\n", "gate 117357.070312\n",
-     "jiload_li1 driver a21oi: graph figures: cannot read 'gate 117357.070312'"),
+    ("gate 106572.148438 42917.261719\n", "gate 106572.148438\n",
+     "jiload_li1 driver a21oi: graph figures: cannot read 'gate 106572.148438'"),
     ("Arc sense: non_unate\n", "Arc sense: positive_unate\n",
      "driver flop: report_dcalc prints 0 non_unate Reg Clk to Q groups"),
     ("Arc sense: positive_unate\nArc type: combinational\n",
@@ -276,3 +276,36 @@ def test_bad_job_count_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("JILOAD_JOBS", "0")
     with pytest.raises(StaDcalcError, match="JILOAD_JOBS"):
         ps_run(tmp_path, PS_PLAN)
+
+
+# ---------------------------------------------------------------------------
+# One-dimensional tables
+# ---------------------------------------------------------------------------
+
+TWO_AXES = """------- input_net_transition = 0.0100000007
+|       total_output_net_capacitance = 0.0028708475
+|        0.0026467801     0.0060896501
+v      --------------------
+0.0099999998 | 0.0418398008     0.0602928959
+0.0230506007 | 0.0458168015     0.0643841028
+"""
+
+# as report_dcalc prints a table indexed by the load alone
+ONE_AXIS = """Table is indexed by
+  total_output_net_capacitance = 0.0028708475
+  0.0026467801      0.0060896501
+    --------------------
+| 0.0418398008     0.0602928959
+"""
+
+
+def test_one_axis_table_block_is_read():
+    assert kit_log().count(TWO_AXES) >= 1
+    parsed = dcalc.parse(kit_log().replace(TWO_AXES, ONE_AXIS, 1), KIT_PLAN, NS_UNITS)
+    assert parsed["a21oi"]["arcs"][0]["delay"] == pytest.approx(0.0430407561e-9, rel=1e-12)
+
+
+def test_garbled_one_axis_block_fails():
+    garbled = ONE_AXIS.replace("| 0.0418398008", "| 0.04183x8008")
+    with pytest.raises(StaDcalcError, match="cannot read"):
+        dcalc.parse(kit_log().replace(TWO_AXES, garbled, 1), KIT_PLAN, NS_UNITS)

@@ -60,8 +60,8 @@ def drive_resistance(model, in_slew, c2, c1, vth):
     """Rd from the delay table's slope at the total load, scaled to the delay threshold."""
     cap1 = c1 + c2
     cap2 = cap1 + RD_STEP_FARADS
-    delay1, _ = model(in_slew, cap1)
-    delay2, _ = model(in_slew, cap2)
+    delay1 = model.delay(in_slew, cap1)
+    delay2 = model.delay(in_slew, cap2)
     return -math.log(vth) * abs(delay1 - delay2) / (cap2 - cap1)
 
 
@@ -244,6 +244,7 @@ class ZeroC2(RampDriver):
     def solve(self):
         c1, rpi, rd = self.c1, self.rpi, self.rd
         self.ceff = c1
+        self._delays = None
         self.z1 = 1.0 / (rpi * c1)
         self.p1 = 1.0 / (c1 * (rd + rpi))
         self.k0 = self.p1 / self.z1
@@ -266,8 +267,11 @@ class ZeroC2(RampDriver):
         result.t0, result.dt = self.t0, self.dt
 
     def equations(self, x):
+        # Ceff stays at C1, so the table is read once
         t0, dt = x[T0], x[DT]
-        t_vth, t_vl, _ = self.gate_delays(self.ceff)
+        if self._delays is None:
+            self._delays = self.gate_delays(self.ceff)
+        t_vth, t_vl, _ = self._delays
         if dt <= 0.0:
             dt = x[DT] = (t_vl - t_vth) / 100.0
         values = [self.y(t_vl, t0, dt, self.ceff) - self.th.vl,

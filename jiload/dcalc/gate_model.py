@@ -30,12 +30,25 @@ class GateModel:
         return (self._lookup(self.delay_table, self._delay_axes, in_slew, load),
                 max(self._lookup(self.slew_table, self._slew_axes, in_slew, load), 0.0))
 
+    def delay(self, in_slew, load):
+        return self._lookup(self.delay_table, self._delay_axes, in_slew, load)
+
     def _lookup(self, table, axes, in_slew, load):
-        given = {SLEW: in_slew / self.time_unit, LOAD: load / self.capacitance_unit}
+        slew, cap = in_slew / self.time_unit, load / self.capacitance_unit
         try:
-            return table.lookup(*(given[variable] for variable in axes)) * self.time_unit
+            if axes == (SLEW, LOAD):
+                value = table.lookup(slew, cap)
+            elif axes == (LOAD, SLEW):
+                value = table.lookup(cap, slew)
+            elif axes == (SLEW,):
+                value = table.lookup(slew)
+            elif axes == (LOAD,):
+                value = table.lookup(cap)
+            else:
+                value = table.lookup()
         except TableError as error:
             raise GateModelError(f"{self.name}: {error}") from None
+        return value * self.time_unit
 
 
 def _axes(table, name):

@@ -47,18 +47,26 @@ def add_arguments(parser):
     parser.add_argument("--fanout", type=int, required=True)
 
 
+def shown(stage, key):
+    # the moments leave C2 at about 1e-30 F where it is zero, as OpenSTA prints it
+    value = getattr(stage, key)
+    if key == "c2" and abs(value) <= 1e-12 * (stage.c1 + abs(stage.c2)):
+        return 0.0
+    return value
+
+
 def table(stages, time_unit):
     edges = list(stages)
-    lines = [f"{'':22} " + " ".join(f"{edge:>12}" for edge in edges),
-             f"{'method':22} " + " ".join(f"{stages[edge].method:>12}" for edge in edges)]
+    lines = [f"{'':26} " + " ".join(f"{edge:>12}" for edge in edges),
+             f"{'method':26} " + " ".join(f"{stages[edge].method:>12}" for edge in edges)]
     for name, key, scale, unit in DRIVER_ROWS:
-        values = " ".join(f"{getattr(stages[edge], key) * scale:12.6g}" for edge in edges)
-        lines.append(f"{name + ' (' + unit + ')':22} {values}")
+        values = " ".join(f"{shown(stages[edge], key) * scale:12.6g}" for edge in edges)
+        lines.append(f"{name + ' (' + unit + ')':26} {values}")
     for number in range(len(stages[edges[0]].sinks)):
         lines.append(f"sink {number + 1}")
         for name, key, scale, unit in SINK_ROWS:
             values = " ".join(f"{getattr(stages[edge].sinks[number], key) * scale:12.6g}" for edge in edges)
-            lines.append(f"  {name + ' (' + unit + ')':20} {values}")
+            lines.append(f"  {name + ' (' + unit + ')':24} {values}")
     for edge in edges:
         for text in stages[edge].fallbacks:
             lines.append(f"{edge}: {text}")
@@ -71,9 +79,9 @@ def run(args):
     if not args.slew >= 0:
         raise SystemExit(f"jiload dcalc: slew {args.slew} is negative")
     try:
-        library = reader.read_liberty(args.liberty)
+        library = reader.library_view(args.liberty)
         settings = reader.library_settings(library)
-        group_library = reader.read_liberty(args.group_liberty) if args.group_liberty else library
+        group_library = reader.library_view(args.group_liberty) if args.group_liberty else library
         group = reader.wire_load_group(group_library, args.group)
         calculator = Calculator(library, group, reader.library_settings(group_library))
         stages = calculator.arc(args.cell, args.pin, args.related_pin, args.slew * settings["time_unit"],

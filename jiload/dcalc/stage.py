@@ -71,7 +71,12 @@ def check_settings(settings):
 
 
 def pin_capacitance(pin, edge, where, required=True):
-    """The edge's own pin capacitance, else the pin's capacitance."""
+    """The edge's own pin capacitance, else the pin's capacitance.
+
+    A capacitance range gives its upper end, the value of a max analysis.
+    """
+    if f"{edge}_capacitance_range" in pin:
+        return pin[f"{edge}_capacitance_range"][1]
     for key in (f"{edge}_capacitance", "capacitance"):
         if key in pin:
             return pin[key]

@@ -33,17 +33,19 @@ class LibertyError(RuntimeError):
 # Reading and cache
 # ---------------------------------------------------------------------------
 
-def read_liberty(path, cache_dir=CACHE_DIR):
-    path = Path(path)
+def _cache_entry(path, cache_dir, suffix):
+    """The file's bytes, their SHA-256, the parser release and the cache entry's path."""
     try:
         data = path.read_bytes()
     except OSError as error:
         raise LibertyError(f"cannot read Liberty file {path}: {error.strerror}") from None
-
     digest = hashlib.sha256(data).hexdigest()
-    parser_version = version("liberty-parser")
-    entry = Path(cache_dir) / f"{digest}.pickle"
+    return data, digest, version("liberty-parser"), Path(cache_dir) / f"{digest}{suffix}"
 
+
+def read_liberty(path, cache_dir=CACHE_DIR):
+    path = Path(path)
+    data, digest, parser_version, entry = _cache_entry(path, cache_dir, ".pickle")
     library = _load_entry(entry, digest, parser_version)
     if library is not None:
         return library
@@ -99,6 +101,87 @@ def _store_entry(entry, payload):
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise
+
+
+# ---------------------------------------------------------------------------
+# Library view
+# ---------------------------------------------------------------------------
+
+VIEW_VERSION = 3
+
+
+class LibraryView:
+    """The settings, wire loads, pins and timing groups of a library, read once.
+
+    The calculator reads a library through the functions below, which take a
+    view or a parsed library alike. A view unpickles about a hundred times
+    faster than the parsed kit Liberty. A part that could not be read keeps
+    its error, which is raised when the part is asked for.
+    """
+
+    def __init__(self, library):
+        self.where = _where(library)
+        self.parts = {"settings": _attempt(library_settings, library),
+                      "wire_loads": _attempt(wire_load_groups, library),
+                      "cell_names": _attempt(cell_names, library)}
+        self.cells = {}
+        for cell in self.parts["cell_names"][0] or ():
+            pins = _attempt(cell_pins, library, cell)
+            timing = {}
+            for pin in pins[0] or ():
+                timing[pin["name"]] = _attempt(timing_tables, library, cell, pin["name"])
+            self.cells[cell] = {"pins": pins, "pg_pins": _attempt(cell_pg_pins, library, cell),
+                                "timing": timing}
+
+    def part(self, key):
+        return _result(self.parts[key])
+
+    def cell(self, cell, key, pin=None):
+        if cell not in self.cells:
+            raise LibertyError(f"cell {cell} is missing from {self.where}")
+        if key != "timing":
+            return _result(self.cells[cell][key])
+        timing = self.cells[cell]["timing"]
+        if pin not in timing:
+            _result(self.cells[cell]["pins"])
+            raise LibertyError(f"pin {pin} is missing from cell {cell}")
+        return _result(timing[pin])
+
+
+def _attempt(function, *arguments):
+    try:
+        return function(*arguments), None
+    except LibertyError as error:
+        return None, str(error)
+
+
+def _result(outcome):
+    value, error = outcome
+    if error is not None:
+        raise LibertyError(error)
+    return value
+
+
+def library_view(path, cache_dir=CACHE_DIR):
+    """The view of a Liberty file, cached under the file's SHA-256 like the parse."""
+    path = Path(path)
+    _, digest, parser_version, entry = _cache_entry(path, cache_dir, ".view.pickle")
+
+    if entry.is_file():
+        try:
+            with entry.open("rb") as stream:
+                payload = pickle.load(stream)
+            if (payload["sha256"] == digest and payload["parser"] == parser_version
+                    and payload["version"] == VIEW_VERSION and isinstance(payload["view"], LibraryView)):
+                return payload["view"]
+        except Exception:
+            pass
+        entry.unlink(missing_ok=True)
+
+    view = LibraryView(read_liberty(path, cache_dir))
+    _store_entry(entry, {"sha256": digest, "parser": parser_version, "version": VIEW_VERSION,
+                         "view": view})
+    return view
 
 
 # ---------------------------------------------------------------------------
@@ -178,6 +261,8 @@ THRESHOLDS = (
 
 
 def library_settings(library):
+    if isinstance(library, LibraryView):
+        return dict(library.part("settings"))
     settings = {
         "name": str(_text(library.args[0])) if library.args else None,
         "delay_model": str(_attribute(library, "delay_model")),
@@ -233,6 +318,8 @@ def wire_load_groups(library):
     fanout_length are in the library's length unit (the micrometre for the
     libraries this project reads).
     """
+    if isinstance(library, LibraryView):
+        return {name: dict(group) for name, group in library.part("wire_loads").items()}
     groups = {}
     for group in library.get_groups("wire_load"):
         if len(group.args) != 1:
@@ -268,15 +355,19 @@ def wire_load_groups(library):
 
 def wire_load_group(library, name=None):
     """The named group, or the library's default_wire_load when no name is given."""
+    where = library.where if isinstance(library, LibraryView) else _where(library)
     if name is None:
-        name = _optional(library, "default_wire_load")
+        if isinstance(library, LibraryView):
+            name = library_settings(library)["default_wire_load"]
+        else:
+            name = _optional(library, "default_wire_load")
         if name is None:
-            raise LibertyError(f"{_where(library)}: no wire_load group was named and the library "
+            raise LibertyError(f"{where}: no wire_load group was named and the library "
                                "has no attribute default_wire_load")
     groups = wire_load_groups(library)
     if name not in groups:
         known = ", ".join(sorted(groups)) or "none"
-        raise LibertyError(f"wire_load group {name} is missing from {_where(library)} "
+        raise LibertyError(f"wire_load group {name} is missing from {where} "
                            f"(groups: {known})")
     return dict(groups[name], name=name)
 
@@ -286,6 +377,8 @@ def wire_load_group(library, name=None):
 # ---------------------------------------------------------------------------
 
 def cell_names(library):
+    if isinstance(library, LibraryView):
+        return list(library.part("cell_names"))
     return [str(_text(group.args[0])) for group in library.get_groups("cell") if group.args]
 
 
@@ -320,6 +413,8 @@ PIN_FIGURES = ("capacitance", "rise_capacitance", "fall_capacitance",
 
 
 def cell_pins(library, cell):
+    if isinstance(library, LibraryView):
+        return [dict(pin) for pin in library.cell(cell, "pins")]
     pins = []
     for group in _pins(find_cell(library, cell)):
         name = str(_text(group.args[0]))
@@ -332,11 +427,30 @@ def cell_pins(library, cell):
         for key in PIN_FIGURES:
             if key in group:
                 pin[key] = _number(group, key, where)
+        for key in ("rise_capacitance_range", "fall_capacitance_range"):
+            if key in group:
+                pin[key] = _range(group, key, where)
         pins.append(pin)
     return pins
 
 
+def _range(group, key, where):
+    values = group.get_attributes(key)
+    if len(values) != 1 or not isinstance(values[0], list) or len(values[0]) != 2:
+        raise LibertyError(f"{where}: attribute {key} is not (low, high)")
+    try:
+        low, high = (float(value) for value in values[0])
+    except (TypeError, ValueError):
+        low = high = math.nan
+    if not (math.isfinite(low) and math.isfinite(high) and low <= high):
+        raise LibertyError(f"{where}: attribute {key} ({values[0][0]}, {values[0][1]}) "
+                           "is not two numbers, low then high")
+    return low, high
+
+
 def cell_pg_pins(library, cell):
+    if isinstance(library, LibraryView):
+        return [dict(pin) for pin in library.cell(cell, "pg_pins")]
     pg_pins = []
     for group in find_cell(library, cell).get_groups("pg_pin"):
         name = str(_text(group.args[0]))
@@ -352,6 +466,8 @@ def cell_pg_pins(library, cell):
 # ---------------------------------------------------------------------------
 
 def timing_tables(library, cell, pin):
+    if isinstance(library, LibraryView):
+        return [dict(arc) for arc in library.cell(cell, "timing", pin)]
     templates = _templates(library)
     arcs = []
     for number, group in enumerate(find_pin(library, cell, pin).get_groups("timing"), 1):

@@ -2,6 +2,7 @@
 # table.py  Liberty lookup tables and their interpolation
 # ---------------------------------------------------------------------------
 
+import math
 from bisect import bisect_right
 
 import numpy as np
@@ -46,8 +47,16 @@ class Table:
             raise TableError(f"{name}: values have shape {array.shape}, the index needs {shape}")
         if not np.all(np.isfinite(array)):
             raise TableError(f"{name}: values hold a NaN or an infinity")
-        self.values = array
         self._rows = array.tolist()
+
+    @property
+    def values(self):
+        return np.array(self._rows, dtype=float)
+
+    def __getstate__(self):
+        # plain lists pickle and load far faster than an array per table
+        return {"name": self.name, "variables": self.variables, "axes": self.axes,
+                "order": self.order, "_rows": self._rows}
 
     @property
     def index_1(self):
@@ -58,7 +67,7 @@ class Table:
         return np.array(self.axes[1]) if self.order >= 2 else None
 
     def lookup(self, x1=None, x2=None):
-        given = sum(x is not None for x in (x1, x2))
+        given = (x1 is not None) + (x2 is not None)
         if given != self.order or (x1 is None and x2 is not None):
             raise TableError(f"{self.name}: a table of order {self.order} was given {given} coordinates")
 
@@ -123,9 +132,15 @@ def _interval(axis, x, name):
         x = float(x)
     except (TypeError, ValueError):
         raise TableError(f"{name}: lookup coordinate {x!r} is not a number") from None
-    if not np.isfinite(x):
+    if not math.isfinite(x):
         raise TableError(f"{name}: lookup coordinate {x} is not finite")
-    if len(axis) == 1:
+    last = len(axis) - 2
+    if last < 0:
         return 0, None
-    i = min(max(bisect_right(axis, x) - 1, 0), len(axis) - 2)
-    return i, (x - axis[i]) / (axis[i + 1] - axis[i])
+    i = bisect_right(axis, x) - 1
+    if i < 0:
+        i = 0
+    elif i > last:
+        i = last
+    low = axis[i]
+    return i, (x - low) / (axis[i + 1] - low)

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from jiload.extract.cells import ExtractError, job_count
+from jiload.liberty import reader
 from jiload.sta.mapcheck import MapcheckError, fill_template, require_tool, split_log, sta_script
 
 HERE = Path(__file__).resolve().parent
@@ -170,11 +171,12 @@ def tcl_path(path):
     return text
 
 
-def script(liberties, netlist_path, top, group, group_library, drivers, ports):
+def script(liberties, netlist_path, top, group, group_library, drivers, ports, conditions):
     check_plan(drivers)
     if not liberties:
         raise StaDcalcError("no Liberty file given")
-    for name, value in (("top", top), ("group", group), ("library", group_library)):
+    for name, value in (("top", top), ("group", group), ("library", group_library),
+                        ("operating conditions", conditions)):
         if not isinstance(value, str) or not NAME.match(value):
             raise StaDcalcError(f"{name} {value!r} is not a plain name")
     if dict(ports) != input_ports(drivers):
@@ -187,6 +189,7 @@ def script(liberties, netlist_path, top, group, group_library, drivers, ports):
         "TOP":       top,
         "GROUP":     group,
         "LIBRARY":   group_library,
+        "CONDITIONS": conditions,
         "PORTS":     " ".join(f"{port} {float(slew)!r}" for port, slew in ports.items()),
         "DRIVERS":   " ".join(f"{driver.instance} {driver.related_pin} {driver.pin} "
                               f"{driver.timing_type} {driver.sense}" for driver in drivers),
@@ -233,6 +236,10 @@ TABLE_LINES = (
     re.compile(rf"^\|(\s+{NUMBER})+$"),
     re.compile(r"^v\s+-+$"),
     re.compile(rf"^{NUMBER} \|(\s+{NUMBER})+$"),
+    re.compile(r"^Table is indexed by$"),
+    re.compile(rf"^  \w+ = {NUMBER}$"),
+    re.compile(rf"^ +{NUMBER}(\s+{NUMBER})*$"),
+    re.compile(r"^ +-+$"),
     re.compile(rf"^Table value(?: constant)? = {NUMBER}$"),
     re.compile(rf"^PVT scale factor = {NUMBER}$"),
 )
@@ -482,7 +489,7 @@ def check_input_slews(parsed, drivers):
 # OpenSTA runs
 # ---------------------------------------------------------------------------
 
-def run_group(sta, liberties, group, library, drivers, folder, units, top, pins):
+def run_group(sta, liberties, group, library, drivers, folder, units, top, pins, conditions):
     folder.mkdir(parents=True, exist_ok=True)
     netlist_path = folder / f"{top}.v"
     script_path = folder / "dcalc.tcl"
@@ -490,7 +497,7 @@ def run_group(sta, liberties, group, library, drivers, folder, units, top, pins)
     log.unlink(missing_ok=True)
     netlist_path.write_text(netlist(drivers, top, pins))
     script_path.write_text(script(liberties, netlist_path, top, group, library, drivers,
-                                  input_ports(drivers)))
+                                  input_ports(drivers), conditions))
     try:
         output = sta_script(sta, script_path, folder, log)
     except MapcheckError as error:
@@ -524,10 +531,17 @@ def run(liberties, groups, drivers, out, units, top=TOP, pins=None):
     except (MapcheckError, ExtractError) as error:
         raise StaDcalcError(str(error)) from None
 
+    # the cells' library's default operating conditions carry its tree_type
+    try:
+        settings = reader.library_settings(reader.read_liberty(liberties[0]))
+    except reader.LibertyError as error:
+        raise StaDcalcError(str(error)) from None
+    conditions = settings["operating_conditions"]["name"]
+
     # one OpenSTA process per group
     out = Path(out).resolve()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {group: pool.submit(run_group, sta, liberties, group, library, drivers,
-                                      out / group, units, top, pins)
+                                      out / group, units, top, pins, conditions)
                    for group, library in groups.items()}
         return {group: future.result() for group, future in futures.items()}

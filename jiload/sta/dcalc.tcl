@@ -60,6 +60,10 @@ link_design @TOP@
 # later set_wire_load_model, so each group runs in a process of its own.
 set_wire_load_model -name @GROUP@ -library @LIBRARY@
 
+# OpenSTA builds every wire-load net as a balanced tree until operating
+# conditions are set, whatever tree_type the library gives.
+set_operating_conditions -library $cells_library @CONDITIONS@
+
 # input edges
 # The port nets would carry the wire load too and slow each driver's input
 # edge, so they get no load. No clock is defined, because an ideal clock
@@ -94,7 +98,7 @@ set_cmd_units -time fs
 
 foreach {driver related out type sense} {@DRIVERS@} {
     puts "==== dcalc report $driver"
-    report_dcalc -from $driver/$related -to $driver/$out -digits 6
+    report_dcalc -from $driver/$related -to $driver/$out -digits 10
 
     puts "==== dcalc graph $driver"
     puts "edge [get_full_name $tested($driver)]"

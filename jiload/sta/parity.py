@@ -24,9 +24,11 @@ DEFAULT_LIBERTY = "build/lib/jiload__tt_025C_1v80.lib"
 DEFAULT_OUT     = "build/dcalc"
 DEFAULT_REPORT  = "build/dcalc/dcalc.md"
 
-# timing types that carry a delay, not a check
+# timing types that carry a delay, and the checks, which have no stage
 DELAY_TYPES = ("combinational", "three_state_enable", "three_state_disable",
                "rising_edge", "falling_edge")
+CHECK_PREFIXES = ("setup_", "hold_", "recovery_", "removal_", "skew_", "non_seq_", "nochange_",
+                  "min_pulse_width", "minimum_period", "max_clock_tree_path", "min_clock_tree_path")
 
 # figure          judged against
 FIGURES = (
@@ -139,6 +141,9 @@ def delay_groups(library, cell):
         for arc in reader.timing_tables(library, cell, pin["name"]):
             if arc["timing_type"] in DELAY_TYPES:
                 groups.append((pin["name"], arc))
+            elif not arc["timing_type"].startswith(CHECK_PREFIXES):
+                raise ParityError(f"cell {cell} {arc['related_pin']} to {pin['name']}: timing_type "
+                                  f"{arc['timing_type']} is not covered by the parity run")
     return groups
 
 
