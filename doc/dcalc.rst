@@ -174,7 +174,9 @@ a21oi_1 the project's A1 capacitance (2.622 fF falling against the kit's
 ``reports/dcalc.md`` holds the worst and median difference of each figure on
 each Liberty and the net of the worst, with the run that made it. The kit
 run has 576 drivers a group (3456 arcs and 18144 sinks over the three
-groups) and the project run 168. ``report_dcalc`` is read with ten digits,
+groups) and the project run 168. In that run (tree 46ea229) all 78120
+figures agreed within 0.029%, the worst being the driver slew of fa_1 B to
+COUT at fanout 5 on li1 (343.095 ps against 343.194 ps). ``report_dcalc`` is read with ten digits,
 because six decimals of kohm round a 1.6 ohm met2 Rpi by 0.03% and would take
 the whole 3% band below about 17 mohm.
 
@@ -260,3 +262,44 @@ plants it in a copy and runs ``jiload parity``, which must print a miss of the
 wire delay on the longest met1 net. In a run of the patched copy 38174 of
 78120 figures missed, among them the wire delay of the fanout-14 met1 net
 (0 ps against OpenSTA's 0.049 ps) and its Rpi (0 against 0.917 ohm).
+
+8 Benchmark
+===========
+
+``make bench`` runs ``jiload dcalcbench`` after the worker-pool bench. It
+computes every driver pin of every signal net of both placed designs on the
+kit's Liberty under ``jiload_met1`` (every timing group into the pin, both
+edges, one input slew of 0.122474 ns for every arc) and times one OpenSTA
+process that reads the same Liberty and netlists and computes every arc,
+read time included. Jiload reads a view of the Liberty cached under the
+file's SHA-256 (``reader.library_view``). Table 5 gives the run at tree
+46ea229, the best of three on each side.
+
+.. list-table:: Table 5. Delay calculation time on the placed designs
+   :header-rows: 1
+
+   * - Figure
+     - Jiload
+     - OpenSTA
+   * - nets, arcs
+     - 1012, 5217
+     - 1012, 5281
+   * - Liberty read (s)
+     - 0.105 (cached view; 14.7 s cold)
+     - in the total
+   * - netlist read and link (s)
+     - 0.195
+     - in the total
+   * - compute (s)
+     - 0.439
+     - in the total
+   * - total (s)
+     - 0.738
+     - 0.565
+
+The ratio is 1.31 against the aim of 1, so the aim stands in
+``signoff/pending`` (``flow:bench:dcalc_ratio``). OpenSTA computes every arc
+for min and max and 64 arcs on nets with no load, which Jiload lists instead.
+Most of OpenSTA's time is its own Liberty read. Jiload's compute comes to
+about 84 us a stage, where a probe that timed OpenSTA's ``find_delays`` alone
+gave 0.04 to 0.07 s for its 10562 computations, about 5 us each.
