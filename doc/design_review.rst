@@ -227,8 +227,9 @@ that carries it.
        times apart gave 0.0100 pF of wire in ``report_net`` both times and an
        Rpi of 10 and 10,000 kohm in ``report_dcalc``. The case holds as
        written.
-     - not built yet
-     - The round trip also compares resistance. For every group and every
+     - fixed
+     - The round trip also compares resistance (``jiload roundtrip``, with
+       the delay calculator). For every group and every
        fanout of the sample, the Rpi of OpenSTA (one process per group) and
        of Jiload is compared with the Rpi computed from the per-unit R and C
        and the length in ``wireload.json``.

@@ -1,18 +1,10 @@
 # ---------------------------------------------------------------------------
 # spice_check.py  Wire delay and sink slew of one stage against ngspice
 # ---------------------------------------------------------------------------
-#
-# The calculator gives a sink's wire delay and slew as the response of one
-# pole, the sink's Elmore time constant, to the driver waveform that the
-# Dartu-Menezes-Pileggi iteration fitted: a ramp of width dt from t0 behind
-# the drive resistance Rd. Here ngspice drives the wire with that same ramp
-# behind Rd, the wire laid out as the library's tree_type assumes, and the
-# wire delay (near node to sink, both at the output threshold) and the sink's
-# slew are measured from the vectors in memory.
-#
-# Times are in seconds, capacitances in farads and resistances in ohms. The
-# network is linear, so the source swings 1 V; a fall edge is simulated as a
-# fall from 1 V to 0 V and measured at the library's fall thresholds.
+
+# The source swings 1 V, because the network is linear. A fall edge is
+# simulated as a real fall and measured at the library's fall thresholds,
+# so asymmetric thresholds would show where the calculator mirrors a rise.
 
 import math
 from dataclasses import dataclass
