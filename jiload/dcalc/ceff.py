@@ -151,16 +151,20 @@ class RampDriver:
         self.t0, self.dt = float(x[T0]), float(x[DT])
         return x
 
-    # output waveform at the driver pin
-    def vo(self, t):
+    # ramp of width dt from t0, as the difference of two unit-ramp responses
+    def ramp_response(self, unit_response, t):
         t1 = t - self.t0
         if t1 <= 0.0:
             return 0.0, 0.0
-        v, slope = self.v0(t1)
+        v, slope = unit_response(t1)
         if t1 <= self.dt:
             return v / self.dt, slope / self.dt
-        v_late, slope_late = self.v0(t1 - self.dt)
+        v_late, slope_late = unit_response(t1 - self.dt)
         return (v - v_late) / self.dt, (slope - slope_late) / self.dt
+
+    # output waveform at the driver pin
+    def vo(self, t):
+        return self.ramp_response(self.v0, t)
 
     def crossing(self, waveform, level, low, high):
         def offset(t):
@@ -180,14 +184,7 @@ class RampDriver:
 
     # response at a sink behind one more pole at 1/elmore
     def vl(self, t, p3):
-        t1 = t - self.t0
-        if t1 <= 0.0:
-            return 0.0, 0.0
-        v, slope = self.vl0(t1, p3)
-        if t1 <= self.dt:
-            return v / self.dt, slope / self.dt
-        v_late, slope_late = self.vl0(t1 - self.dt, p3)
-        return (v - v_late) / self.dt, (slope - slope_late) / self.dt
+        return self.ramp_response(lambda t1: self.vl0(t1, p3), t)
 
     def load_delay_slew(self, elmore):
         """Wire delay and slew at a sink with the given Elmore time constant."""
