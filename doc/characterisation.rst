@@ -31,13 +31,23 @@ its run fails.
 ============
 
 Each worker process holds one libngspice session with one thread and its own
-run folder ``build/run/wN``. The pool has ``JILOAD_JOBS`` workers. A cell's
-testbench (``jiload/spice/decks/cell.sp``) is loaded once per worker and
-serves every point through ``alter`` commands on the input PWL sources and
-the load capacitors. A worker keeps its deck loaded while the queue holds
-parts of the same deck, so a deck is parsed again only when a worker moves
-to another cell, and each run starts with the deck that the last one ended on.
-Vectors are read from memory.
+run folder ``build/run/wN``. The pool has ``JILOAD_JOBS`` workers, a whole
+number of at least 1. A cell's testbench (``jiload/spice/decks/cell.sp``) is
+parsed once per worker and kept loaded, and a session holds up to 16 such
+circuits and switches between them with ``setcirc``, so a worker serves any
+cell at no cost. Each point is set through ``alter`` commands on the input PWL
+sources and the load capacitors. Vectors are read from memory.
+
+The characterisation is a set of jobs: one per arc (its grid and refinement
+passes), one per cell for the pin capacitance and one per cell for the
+time-step check. A job asks for a list of points and is resumed once all of
+them are back, and its next request is queued at once, so no arc waits for
+another arc's pass. Requests deeper into a job go ahead of shallower ones,
+which keeps the arcs that need most passes moving while the first grids fill
+the workers. A point that two jobs ask for is simulated once, and results do
+not depend on the order or the number of workers, so the Liberty is the same
+at any ``JILOAD_JOBS``. On a terminal the progress is one line rewritten in
+place; in a log it is a line for every tenth of the jobs.
 
 Table 1 gives the settings of a delay point.
 
@@ -49,23 +59,35 @@ Table 1 gives the settings of a delay point.
    * - Input edge
      - straight ramp starting at 50 ps, 0 to 100% in slew / 0.6
    * - Largest time step
-     - 1% of the ramp, held between 0.5 ps and 5 ps
+     - the least of 11% of the ramp and 0.03 ps per fF of load, held between
+       1.15 ps and 20 ps
    * - End of the run
-     - the output within 2% of its final rail (``stop when``)
+     - every measured output within 2% of its final rail (one ``stop when``
+       with a condition for each output, which stops once all hold)
    * - Time limit
      - ramp + 2 ns + 40 ps per fF of load, past which the point fails
    * - Side inputs
      - held at the rails of the side state
-   * - Other outputs
-     - 1 fF each
+   * - Outputs
+     - every output carries the point's load, and every output that the side
+       state sensitises is measured in the same run
 
 Delays are taken from 50% of the input to 50% of the output, and slews
-between 20% and 80% of the output, as the written library states. The output
-must rest within 10% of its starting rail before the edge and cross its 50%
-level exactly once after it. A point whose simulation or measurement fails
-is an error naming the cell, arc, side state, edge, slew and load. It never
+between 20% and 80% of the output, as the written library states. Crossing
+times are interpolated between ngspice's time points by a cubic Hermite piece
+(slopes from the neighbouring samples), which falls back to a straight line
+where the piece turns back inside its interval. The output must rest
+within 10% of its starting rail before the edge and cross its 50% level
+exactly once after it. A point whose simulation or measurement fails is an
+error naming the cell, pin, outputs, side state, edge, slew and load. It never
 gets a value, and its cell is left out of the written library, which
 ``jiload lib`` accepts only when the cell stands in ``signoff/pending``.
+
+The time step is checked on every run. Each cell's first arc and side state
+is simulated at the four corners of its kit grid with both input edges, and
+again at a tenth of the step. Delay and slew must agree within 0.1% or 0.1 ps,
+whichever is larger, and a cell that misses is left out of the library. The
+report gives the worst share of the limit for each cell.
 
 Results are cached in ``build/cache/spice`` under the SHA-256 of the ngspice
 version, the deck with every file it includes, and the point's commands. An
@@ -77,27 +99,52 @@ the point simulated again.
 
 Arcs come from each output's ``function`` and the input pin list of the kit's
 Liberty. For every input, each state of the other inputs in which the output
-follows the input is a side state of that arc. A table holds, point by point,
-the slowest side state for each output edge, and the transition table takes
-the slew of that same state. A non-unate arc is split into a positive_unate
-and a negative_unate timing group, each with the slowest state of its own
-sense, because OpenSTA reads one table pair for both input edges of a group.
+follows the input is a side state of that arc. A delay table holds, point by
+point, the delay of the slowest side state for each output edge. The state
+that wins the delay at most grid points of an edge is that edge's recorded
+state, and the transition table holds its slew throughout, because the
+reference bench and the timed paths set one state an edge. Taking each point's
+own winner for the slew would make the table jump wherever states tie on
+delay: on fa_1 A to SUM with a falling input, the states B = 0, CIN = 1 and
+B = 1, CIN = 0 give delays within 0.2 ps of each other and slews 12% apart, and
+refinement chased that jump for eight passes without converging. A non-unate
+arc is split into a positive_unate and a negative_unate timing group, each
+with the slowest state of its own sense, because OpenSTA reads one table pair
+for both input edges of a group.
 
-The winning state of each edge is written to ``build/lib/states.json`` under
-the arc and the key ``INPUT_EDGE->OUTPUT_EDGE``, with the number of grid
-points it won. The reference bench and the timed paths set side inputs from
-this file.
+For each edge, ``build/lib/states.json`` holds the recorded state with the
+number of grid points whose delay it wins, and the other states with theirs.
+The reference bench and the timed paths set side inputs from this file.
+
+The arcs of one input start from the kit grid of its first output. fa_1's SUM
+load index lies 0.1% to 0.6% below COUT's, and with one grid a transient in
+which both outputs switch (A, B or CIN with the other two inputs unequal)
+gives the figures of A to COUT and of A to SUM negative_unate at once. Both
+outputs then carry the point's load, and every output does so in every point,
+so the tables hold the cell with its outputs loaded alike. Where both switch
+this matters: fa_1 CIN to SUM (A = 0, B = 1, CIN falling, 10 ps, 22.97 fF) is
+about 2.6% slower with COUT at 1 fF than with COUT at the same load
+(``tests/test_shared_transient.py``). The reference bench must load the
+outputs of a cell the same way.
 
 4 Grid refinement
 =================
 
-The slew and load indices start from the kit's own index values for the arc.
-Each grid cell is simulated at its centre, off the grid in both axes. Where the
-bilinear value of any of the four tables misses the simulated centre by more
-than half of the arc bound (2.5% or 1 ps, whichever is larger), the cell's
-single-axis midpoints are simulated too, and the midpoint of the axis with the
-larger midpoint error is added to that index. Up to three passes are made.
-The centres of the final grid are simulated once more and reported.
+The slew and load indices start from the kit's own index values. Each grid
+cell is simulated at its centre, off the grid in both axes. Where the bilinear
+value of any of the four tables misses the simulated centre by more than half
+of the arc bound (2.5% or 1 ps, whichever is larger), the cell's single-axis
+midpoints are simulated too, and the midpoint of the axis with the larger
+midpoint error is added to that index. Refinement stops when every centre is
+within half the bound, or after the last pass. The limit is four passes, one
+more than the three that a21oi_1 B1 to Y, buf_8 and inv_1 took in the run
+of ``reports/characterisation_tt_025C_1v80.md``. The
+centres of the final grid are simulated once more and reported. An arc with a
+centre still past the whole bound (5% or 2 ps) after its last pass is left
+out of the written library, and ``jiload lib`` fails unless it stands in
+``signoff/pending`` as ``flow:arc:CELL/CORNER/PIN->OUTPUT``, with ``/SENSE``
+added for a split group. A row for an arc that is written again fails the run
+too.
 
 5 Pin capacitance
 =================
@@ -115,7 +162,14 @@ of the input level (charge from the integral of C(V)), which agreed within
 6 Results
 =========
 
-``jiload lib`` writes ``build/lib/characterisation.md`` with the grid size,
-passes, added points and worst centre of every arc, and the pin capacitances.
-``make publish`` copies it to ``reports/`` with the Liberty, and the copy names
-the run that made it.
+``jiload lib`` writes ``build/lib/characterisation.md`` and
+``characterisation.json``. The report gives every arc's grid size, passes,
+added points and worst centre, the propagation delays tpHL and tpLH and their
+mean at the kit's index entries nearest 100 ps of input slew and 5 fF of load
+(the objective of the sizing study), the transients and worker seconds of
+each cell, the overhead ratio of the run (wall time times workers over the
+summed transient time), the time-step check and the pin capacitances.
+``make publish`` copies the report to ``reports/`` with the Liberty, and the
+copy names the run that made it. ``jiload bench`` runs the kit grids as a
+fixed batch and a whole characterisation from a cold start, and prints the
+throughput and overhead ratio of each.

@@ -486,6 +486,41 @@ change.
        ``tests/test_sta_dcalc.py``: a one-axis table block is read and a
        garbled one fails.
 
+   * - Characterisation of mux2_1 and fa_1 (``jiload lib``). One job per arc
+       on a pool with no barrier between rounds, sessions that keep every
+       loaded cell, one transient for every output of a side state with all
+       outputs at the point's load, a time step set against a run at a tenth
+       of it, and arcs past the whole bound left out and listed.
+     - Medium: the other output's load moves the figures. fa_1 CIN to SUM
+       (A = 0, B = 1, CIN falling, 10 ps, 22.966 fF) gives 661.14 ps with
+       COUT at the same load and 679.07 ps with COUT at 1 fF (2.6%, 0.53 of
+       the bound), and the bench must follow whichever convention the tables
+       hold. Medium: a transition table taken from the largest slew of any
+       state left the bench's state behind (mux2_1 A1 to X falling, 164.20 ps
+       in the table against 151.91 ps in the recorded state, +8.1%). Medium:
+       the step check ran on the first arc and state only, and a step rule
+       three times coarser passed it on a21oi_1 (0.69) while A2 to Y in its
+       own state missed (1.19). Medium: a worker that died left the run
+       waiting forever. Medium: fa_1's COUT and SUM kit load indices differ
+       by 0.1 to 0.6%, so only 84 of 1764 grid points were shared. Low:
+       ``JILOAD_JOBS=1_0`` was read as 10, and the documentation held two
+       unfilled values. Sound: results equal at 1, 2 and 8 workers in random
+       orders, each point simulated once, a failed deck or point leaves no
+       job waiting, ``stop when`` with two conditions stops once both hold,
+       results equal after 20 decks pushed a cell out of a session, and the
+       leave-out rule and its stale-row check.
+     - Every output carries the point's load, written in the method with the
+       2.6% figure so that the bench follows it. The transition table takes
+       the recorded state's slew at every point. The step check also runs
+       every arc and side state at its smallest slew and load. A wait looks
+       for dead workers and fails the run, and the pool is stopped on an
+       error. The arcs of one input start from its first output's grid.
+       ``JILOAD_JOBS`` takes ASCII digits only. The values were filled in.
+     - ``tests/test_shared_transient.py``: the COUT load convention at the
+       review's point. ``tests/test_characterize.py``: the recorded state's
+       slew in both orders, the step check's points, the shared grid.
+       ``tests/test_pool.py``: a killed worker fails the run.
+       ``tests/test_scheduler.py``: ``1_0`` and `` 4`` are refused.
 
 5 Findings of the review of the revised plan
 ============================================
@@ -550,4 +585,5 @@ needs. The delay calculator carries DR-14 to DR-16.
        chain runs that stop when the last sink settles, and the CI time
        given in each closing note.
      - The CI wall time on two cores in each closing note. The time-step
-       check is not yet written (characterisation of fa_1 and mux2_1).
+       check of every ``jiload lib`` run (section 2 of the characterisation
+       method), and ``tests/test_step_check.py``.

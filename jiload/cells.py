@@ -15,8 +15,8 @@ class Cell:
 # name        role        characterised in this release
 CELLS = (
     Cell("a21oi_1", "studied", True),
-    Cell("mux2_1",  "studied", False),
-    Cell("fa_1",    "studied", False),
+    Cell("mux2_1",  "studied", True),
+    Cell("fa_1",    "studied", True),
     Cell("ebufn_2", "studied", False),
     Cell("buf_8",   "studied", True),
     Cell("dfxtp_1", "studied", False),

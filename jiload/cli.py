@@ -6,6 +6,8 @@ import argparse
 import importlib
 import sys
 
+from jiload.spice.pool import JobsError
+
 # subcommand     module that serves it           help
 COMMANDS = {
     "cells":     ("jiload.extract.cells",        "extract the cells from their layouts with Magic"),
@@ -16,7 +18,7 @@ COMMANDS = {
     "lib":       ("jiload.characterize.run",     "characterise the cells and write the Liberty"),
     "mapcheck":  ("jiload.sta.mapcheck",         "map a small design on the written Liberty and time it"),
     "roundtrip": ("jiload.sta.roundtrip",        "read the wire_load groups back through OpenSTA"),
-    "bench":     ("jiload.spice.bench",          "measure the simulation throughput of the worker pool"),
+    "bench":     ("jiload.characterize.bench",         "measure the simulation throughput of the worker pool"),
     "dcalc":     ("jiload.dcalc.run",            "compute one arc of a cell under a wire_load group"),
     "parity":    ("jiload.sta.parity",           "compare the delay calculator with OpenSTA on every arc"),
     "dcalcbench": ("jiload.sta.dcalc_bench",     "time the delay calculator against OpenSTA on the placed designs"),
@@ -45,7 +47,11 @@ def main(argv=None):
     module = importlib.import_module(module_name)
     sub = argparse.ArgumentParser(prog=f"jiload {args.command}", description=text)
     module.add_arguments(sub)
-    return module.run(sub.parse_args(argv[argv.index(args.command) + 1:])) or 0
+    try:
+        return module.run(sub.parse_args(argv[argv.index(args.command) + 1:])) or 0
+    except JobsError as error:
+        print(f"jiload {args.command}: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

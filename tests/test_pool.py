@@ -21,31 +21,6 @@ def fake_point(tag, stop, step=1e-12):
 
 
 # ---------------------------------------------------------------------------
-# Splitting
-# ---------------------------------------------------------------------------
-
-def test_split_keeps_every_point_once_and_decks_together():
-    cheap = pool.Batch("cheap", "deck a", [fake_point(("a", n), 1e-9) for n in range(40)])
-    dear = pool.Batch("dear", "deck b", [fake_point(("b", n), 9e-9) for n in range(30)])
-    parts = pool.split([cheap, dear], jobs=2, least=12)
-    tags = [point.tag for part in parts for point in part.points]
-    assert sorted(tags) == sorted(point.tag for point in cheap.points + dear.points)
-    names = [part.name for part in parts]
-    # the dearer deck goes first, and a deck's parts are never interleaved with another's
-    assert names[0] == "dear"
-    assert names == sorted(names, key=lambda name: name != "dear")
-    assert all(len(part.points) <= 12 for part in parts)
-
-
-@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
-def test_split_orders_decks_by_cost_in_both_orders(order):
-    stops = {"a": 1e-9, "b": 5e-9}
-    batches = [pool.Batch(name, name, [fake_point((name, n), stops[name]) for n in range(12)])
-               for name in order]
-    assert pool.split(batches, jobs=1)[0].name == "b"
-
-
-# ---------------------------------------------------------------------------
 # Order independence in one session
 # ---------------------------------------------------------------------------
 
@@ -68,7 +43,7 @@ def nand2(tmp_path_factory):
 
 def test_charge_after_a_stopped_edge_equals_charge_alone(nand2):
     cell_sweep, arc_sweep, session = nand2
-    edge_point = timing.point_for(cell_sweep, arc_sweep, arc_sweep.grid_keys()[0])
+    edge_point = timing.point_for(cell_sweep, arc_sweep.point_key(arc_sweep.grid_keys()[0]))
     assert edge_point.stop_when
     charge_point = capacitance.point(cell_sweep, "A", {"B": 1}, "rise", 2e-15, tag="charge")
 
@@ -81,23 +56,28 @@ def test_charge_after_a_stopped_edge_equals_charge_alone(nand2):
 
 def test_edge_result_does_not_depend_on_the_point_before(nand2):
     cell_sweep, arc_sweep, session = nand2
-    first, second = [timing.point_for(cell_sweep, arc_sweep, key) for key in arc_sweep.grid_keys()]
+    first, second = [timing.point_for(cell_sweep, arc_sweep.point_key(key))
+                     for key in arc_sweep.grid_keys()]
     forward, _ = pool.serve_batch(pool.Batch("forward", cell_sweep.deck, [first, second]), session)
     backward, _ = pool.serve_batch(pool.Batch("backward", cell_sweep.deck, [second, first]), session)
-    assert forward[0].result["delay"] == pytest.approx(backward[1].result["delay"], rel=1e-9)
-    assert forward[1].result["delay"] == pytest.approx(backward[0].result["delay"], rel=1e-9)
+    assert forward[0].result["Y"]["delay"] == pytest.approx(backward[1].result["Y"]["delay"], rel=1e-9)
+    assert forward[1].result["Y"]["delay"] == pytest.approx(backward[0].result["Y"]["delay"], rel=1e-9)
 
 
-def test_run_starts_with_the_deck_it_ended_on(nand2, tmp_path):
+def test_a_worker_that_dies_fails_the_run(nand2, tmp_path):
+    import os
+    import signal
+    import time
+    from dataclasses import replace
     cell_sweep, arc_sweep, _ = nand2
-    first, second = [timing.point_for(cell_sweep, arc_sweep, key) for key in arc_sweep.grid_keys()]
-    other_deck = cell_sweep.deck.replace("* jiload cell testbench", "* jiload cell testbench again")
-    workers = pool.WorkerPool(jobs=1, run_root=tmp_path / "run")
-    with workers:
-        pool.run([pool.Batch("a", cell_sweep.deck, [first])], cache_dir=None, workers=workers,
-                 stream=None)
-        assert workers.last_deck == cell_sweep.deck
-        pool.run([pool.Batch("b", other_deck, [second]), pool.Batch("a", cell_sweep.deck, [first])],
-                 cache_dir=None, workers=workers, stream=None)
-        # the earlier deck went first, so the run ended on the other one
-        assert workers.last_deck == other_deck
+    point = timing.point_for(cell_sweep, arc_sweep.point_key(arc_sweep.grid_keys()[0]))
+    # a run far longer than the test, so the worker is busy when it is killed
+    endless = replace(point, stop=1e-3, step=1e-14, stop_when=None)
+    with pytest.raises(RuntimeError, match="died"):
+        with pool.WorkerPool(jobs=1, run_root=tmp_path / "run") as workers:
+            executor = pool.Executor(workers)
+            executor.submit(pool.Batch("endless", cell_sweep.deck, [endless]))
+            time.sleep(3.0)
+            os.kill(workers._processes[0].pid, signal.SIGKILL)
+            executor.wait()
+

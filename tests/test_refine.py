@@ -6,6 +6,7 @@ import pytest
 
 from jiload.characterize import refine, timing
 from jiload.characterize.function import arcs
+from jiload.spice import pool
 
 PS = 1e-12
 
@@ -112,21 +113,27 @@ def test_insert_keeps_order_and_skips_a_present_value():
 # ---------------------------------------------------------------------------
 
 class AnalyticRunner:
-    """Fills sweep values from a formula in place of ngspice."""
+    """Serves timing jobs from a formula in place of ngspice, one job after another."""
 
     def __init__(self, model):
         self.model = model
         self.points = 0
 
-    def simulate(self, requests):
-        for _, arc_sweep, keys in requests:
-            for key in keys:
-                if key in arc_sweep.values:
-                    continue
-                state_index, input_edge, slew, load = key
-                value = self.model(slew, load)
-                arc_sweep.values[key] = {"delay": value, "slew": value}
-                self.points += 1
+    def run(self, jobs, extra=()):
+        for job in jobs:
+            outcomes = None
+            while True:
+                try:
+                    cell_sweep, point_keys = job.send(outcomes)
+                except StopIteration:
+                    break
+                outcomes = []
+                for pin, state, input_edge, slew, load in point_keys:
+                    value = self.model(slew, load)
+                    outputs = cell_sweep.sensitised(pin, state)
+                    outcomes.append(pool.Outcome(None, result={
+                        output: {"delay": value, "slew": value} for output in outputs}))
+                    self.points += 1
 
 
 def inverter_sweep(index_slew, index_load):

@@ -164,7 +164,7 @@ def rc_point():
 def test_pool_simulates_over_a_garbled_entry(tmp_path):
     deck = (CASES / "rc.sp").read_text()
     point = rc_point()
-    key = cache_module.point_key(cache_module.deck_digest(deck), pool.ngspice_version(),
+    key = cache_module.point_key(cache_module.deck_digest(deck), pool.result_version(),
                                  point.text())
     path = entry_path(tmp_path / "cache", key)
     path.parent.mkdir(parents=True)

@@ -7,7 +7,7 @@ import bisect
 # half of the arc bound: 5% or 2 ps, whichever is larger
 HALF_PERCENT = 2.5
 HALF_FLOOR = 1e-12
-PASSES = 3
+PASSES = 4
 
 
 def half_bound(value):

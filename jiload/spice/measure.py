@@ -2,6 +2,9 @@
 # measure.py  Threshold crossings, delays and slews
 # ---------------------------------------------------------------------------
 
+import hashlib
+from pathlib import Path
+
 import numpy as np
 
 
@@ -13,13 +16,16 @@ class NotSettled(MeasureError):
     pass
 
 
+# bisections of a crossing inside its sample interval, past double precision of the time
+BISECTIONS = 64
+
+
 def crossing(time, voltage, level, direction, after=None):
     """Time of the first crossing of level in direction ('rise' or 'fall')."""
     if direction not in ("rise", "fall"):
         raise MeasureError(f"unknown direction {direction!r}")
     for i in _hits(voltage, level, direction):
-        span = voltage[i + 1] - voltage[i]
-        moment = float(time[i] + (level - voltage[i]) * (time[i + 1] - time[i]) / span)
+        moment = _moment(time, voltage, i, level)
         if after is None or moment > after:
             return moment
     return None
@@ -33,21 +39,86 @@ def _hits(voltage, level, direction):
 
 
 def count_crossings(time, voltage, level, direction, after):
-    count = 0
-    for i in _hits(voltage, level, direction):
-        span = voltage[i + 1] - voltage[i]
-        if time[i] + (level - voltage[i]) * (time[i + 1] - time[i]) / span > after:
-            count += 1
-    return count
+    return sum(1 for i in _hits(voltage, level, direction)
+               if _moment(time, voltage, i, level) > after)
 
 
 def last_crossing(time, voltage, level, direction):
     hits = _hits(voltage, level, direction)
     if hits.size == 0:
         return None
-    i = hits[-1]
+    return _moment(time, voltage, hits[-1], level)
+
+
+# ---------------------------------------------------------------------------
+# Interpolation between samples
+# ---------------------------------------------------------------------------
+
+def _linear(time, voltage, i, level):
     span = voltage[i + 1] - voltage[i]
     return float(time[i] + (level - voltage[i]) * (time[i + 1] - time[i]) / span)
+
+
+def _slope(time, voltage, k):
+    """Slope at sample k from its neighbours, weighted for unequal intervals."""
+    secants = []
+    for first in (k - 1, k):
+        if 0 <= first and first + 1 < len(time):
+            width = float(time[first + 1] - time[first])
+            if width > 0.0:
+                secants.append((width, float(voltage[first + 1] - voltage[first]) / width))
+    if len(secants) == 1:
+        return secants[0][1]
+    (left_width, left), (right_width, right) = secants
+    return (right_width * left + left_width * right) / (left_width + right_width)
+
+
+def _moment(time, voltage, i, level):
+    """Crossing of level between samples i and i + 1 on a cubic Hermite piece.
+
+    The piece is solved by bisection on the interval, so the time cannot leave it. Where the
+    piece turns back inside the interval it can cross level more than once, and the linear
+    crossing is taken there instead.
+    """
+    start, width = float(time[i]), float(time[i + 1] - time[i])
+    low, high = float(voltage[i]), float(voltage[i + 1])
+    if width <= 0.0:
+        return _linear(time, voltage, i, level)
+    rise = high - low
+    first = _slope(time, voltage, i) * width
+    second = _slope(time, voltage, i + 1) * width
+
+    # power form: v(u) = low + first u + square u^2 + cube u^3 on u in [0, 1]
+    square = 3.0 * rise - 2.0 * first - second
+    cube = first + second - 2.0 * rise
+    if not _monotone(rise, first, second, square, cube):
+        return _linear(time, voltage, i, level)
+
+    sign = 1.0 if rise > 0.0 else -1.0
+    lower, upper = 0.0, 1.0
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (lower + upper)
+        value = low + middle * (first + middle * (square + middle * cube))
+        if sign * (value - level) < 0.0:
+            lower = middle
+        else:
+            upper = middle
+    return start + 0.5 * (lower + upper) * width
+
+
+def _monotone(rise, first, second, square, cube):
+    """True when the piece moves only in the direction of rise over the whole interval."""
+    sign = 1.0 if rise > 0.0 else -1.0
+    if sign * first < 0.0 or sign * second < 0.0:
+        return False
+    # the derivative first + 2 square u + 3 cube u^2 at its turning point
+    if cube != 0.0:
+        turn = -square / (3.0 * cube)
+        if 0.0 < turn < 1.0:
+            least = first + 2.0 * square * turn + 3.0 * cube * turn * turn
+            if sign * least < 0.0:
+                return False
+    return True
 
 
 def opposite(direction):
@@ -104,3 +175,9 @@ def edge(time, source, sink, vdd, source_direction, sink_direction, thresholds, 
 
 def charge(time, current):
     return float(np.trapezoid(current, time))
+
+
+def digest():
+    """SHA-256 of this file, so that cached results follow a change of measurement."""
+    return hashlib.sha256(Path(__file__).read_bytes()).hexdigest()[:16]
+

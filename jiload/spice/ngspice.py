@@ -13,6 +13,15 @@ import numpy as np
 
 LIBRARY_NAMES = ("libngspice.so.0", "libngspice.so")
 
+# circuits kept loaded in one instance, each 9 to 30 MB with the kit's models
+CIRCUITS = 16
+
+# ngspice numbers its circuits newest first and renumbers them on every load, reset and
+# remcirc, so each title carries its deck's hash and setcirc's listing is searched for it
+TAG_WORDS = " circuit "
+LISTING_PATTERN = re.compile(r"^stdout\s+(?:current\s+)?(\d+)\s+.*" + TAG_WORDS
+                             + r"([0-9a-f]{16})\s*$", re.IGNORECASE)
+
 # ngspice writes these on stderr for problems that do not stop it
 ERROR_PATTERN = re.compile(r"^stderr\s+(error|.*\berror\b|.*could not find|.*unknown|.*singular|"
                            r".*timestep too small|.*aborted|.*no such)", re.IGNORECASE)
@@ -79,6 +88,8 @@ class _State:
         self.exited = None
         # the circuit that is current, shared by every Session of the process
         self.current = None
+        # circuits held, least recently used first
+        self.circuits = collections.OrderedDict()
         self._callbacks = (_SendChar(self._char), _SendStat(self._status), _Exit(self._exit))
         status = library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2],
                                       None, None, None, None)
@@ -100,7 +111,7 @@ class _State:
 
 
 class Session:
-    """One ngspice circuit at a time, served by commands and read from memory."""
+    """Loaded ngspice circuits, one current at a time, served by commands and read from memory."""
 
     def __init__(self, run_dir=None):
         self._state = _library()
@@ -142,16 +153,28 @@ class Session:
         return lines
 
     def load(self, deck_text):
-        """Make deck_text the current circuit, parsing it only when another one is current."""
+        """Make deck_text the current circuit, parsing it only when the session does not hold it."""
         key = hashlib.sha256(deck_text.encode()).hexdigest()
         state = self._state
         if key == state.current:
+            state.circuits.move_to_end(key)
             return []
         self.command("destroy all", check=False)
-        if state.current is not None:
-            self.command("remcirc", check=False)
-            state.current = None
+        if key in state.circuits:
+            if self._select(key):
+                state.circuits.move_to_end(key)
+                return []
+            del state.circuits[key]
+
+        # room for one more
+        previous = state.current
+        state.current = None
+        while len(state.circuits) >= CIRCUITS:
+            self._remove(next(iter(state.circuits)))
+
         deck_lines = deck_text.splitlines()
+        if deck_lines:
+            deck_lines[0] += TAG_WORDS + key[:16]
         if not deck_lines or deck_lines[-1].strip().lower() != ".end":
             deck_lines.append(".end")
         array = (ctypes.c_char_p * (len(deck_lines) + 1))(*[line.encode() for line in deck_lines], None)
@@ -162,9 +185,21 @@ class Session:
         errors = [line for line in lines if ERROR_PATTERN.search(line)]
         if status != 0 or errors or state.exited is not None:
             detail = errors[0] if errors else (lines[-1] if lines else "no output")
+            # ngspice drops a deck with errors and leaves no circuit current, but keeps one
+            # whose flagged line was only a warning, so that one is removed here and the
+            # circuit before is made current again
+            if state.exited is None:
+                self._remove(key)
+                if previous in state.circuits:
+                    self._select(previous)
             raise NgspiceError(f"deck did not load: {detail.strip()}")
+        state.circuits[key] = None
         state.current = key
         return lines
+
+    def holds(self, deck_text):
+        """True when deck_text is loaded and needs no parsing to be made current."""
+        return hashlib.sha256(deck_text.encode()).hexdigest() in self._state.circuits
 
     def alterparam(self, **values):
         for name, value in values.items():
@@ -192,6 +227,34 @@ class Session:
     def ac(self, points_per_decade, start, stop):
         self.command("destroy all", check=False)
         return self.command(f"ac dec {points_per_decade} {start:.6g} {stop:.6g}")
+
+    # circuits
+
+    def _numbers(self):
+        numbers = {}
+        for line in self.command("setcirc", check=False):
+            match = LISTING_PATTERN.match(line.strip())
+            if match:
+                numbers[match.group(2).lower()] = int(match.group(1))
+        return numbers
+
+    def _select(self, key):
+        """Make the circuit of key current, False when ngspice does not list it."""
+        number = self._numbers().get(key[:16])
+        if number is None:
+            return False
+        lines = self.command(f"setcirc {number}")
+        if not any(line.rstrip().endswith(TAG_WORDS + key[:16]) for line in lines):
+            raise NgspiceError(f"setcirc {number} did not select circuit {key[:16]}: "
+                               + " | ".join(line.strip() for line in lines))
+        self._state.current = key
+        return True
+
+    def _remove(self, key):
+        if self._select(key):
+            self.command("remcirc")
+        self._state.circuits.pop(key, None)
+        self._state.current = None
 
     # vectors
 

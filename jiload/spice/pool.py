@@ -2,19 +2,31 @@
 # pool.py  Worker processes, each with one ngspice session
 # ---------------------------------------------------------------------------
 
+import heapq
 import json
 import multiprocessing
 import os
+import queue
 import resource
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from jiload.spice import cache as cache_module
 from jiload.spice import measure
 
 # a point whose output has not settled is run again with twice the stop time
 SETTLE_RETRIES = 3
+
+# most points in one task sent to a worker
+CHUNK = 4
+
+# how often a wait for results looks for a dead worker, in seconds; it bounds no run
+LIVENESS_POLL = 2.0
+
+
+class JobsError(ValueError):
+    pass
 
 
 @dataclass
@@ -51,32 +63,13 @@ class Outcome:
     attempts: int = 1
 
 
-def cost(point):
-    return point.stop / point.step
-
-
-def split(batches, jobs, least=12):
-    """Cut batches into small parts, one deck each, in a queue that keeps decks together.
-
-    Workers take parts in queue order, so a worker keeps its deck loaded until the
-    queue moves on to the next deck. The dearest deck goes first (cost is stop time
-    over step) and the small parts keep the last worker from finishing long after
-    the others.
-    """
-    total = sum(len(batch.points) for batch in batches)
-    size = max(least, -(-total // (16 * jobs)))
-    ordered = sorted(batches, key=lambda batch: -sum(cost(point) for point in batch.points))
-    return [Batch(batch.name, batch.deck, batch.points[start:start + size])
-            for batch in ordered for start in range(0, len(batch.points), size)]
-
-
 def jobs_from_environment():
     value = os.environ.get("JILOAD_JOBS")
     if value is None:
         return os.cpu_count() or 1
-    jobs = int(value)
+    jobs = int(value) if value.isascii() and value.isdigit() else 0
     if jobs < 1:
-        raise ValueError(f"JILOAD_JOBS must be at least 1, not {value}")
+        raise JobsError(f"JILOAD_JOBS must be a whole number of workers, at least 1, not {value!r}")
     return jobs
 
 
@@ -96,16 +89,28 @@ def _init_worker(run_root, counter):
     _session = Session(os.path.abspath(os.path.join(run_root, f"w{index}")))
 
 
+def _edge(time_vector, session, options, sink, sink_direction):
+    return measure.edge(time_vector, session.vector(options["source"]), session.vector(sink),
+                        options["vdd"], options["source_direction"], sink_direction,
+                        options["thresholds"], options["start"])
+
+
 def _measure(point, session):
+    options = point.options
     if point.measure == "edge":
-        options = point.options
+        return _edge(session.vector("time"), session, options, options["sink"],
+                     options["sink_direction"])
+    if point.measure == "edges":
         time_vector = session.vector("time")
-        return measure.edge(time_vector, session.vector(options["source"]),
-                            session.vector(options["sink"]), options["vdd"],
-                            options["source_direction"], options["sink_direction"],
-                            options["thresholds"], options["start"])
+        result = {}
+        for sink in options["sinks"]:
+            try:
+                result[sink["output"]] = _edge(time_vector, session, options, sink["node"],
+                                               sink["direction"])
+            except measure.MeasureError as error:
+                raise type(error)(f"output {sink['output']}: {error}") from None
+        return result
     if point.measure == "charge":
-        options = point.options
         time_vector = session.vector("time")
         current = session.vector(options["current"])
         window = (time_vector >= options["from"]) & (time_vector <= options["to"])
@@ -192,6 +197,23 @@ class RunStats:
     wall_seconds: float = 0.0
     workers: int = 0
     peak_bytes: int = 0
+    by_name: dict = field(default_factory=dict)
+
+    def add(self, name, outcome):
+        own = self.by_name.setdefault(name, {"transients": 0, "cached": 0, "sim_seconds": 0.0})
+        if outcome.cached:
+            self.cached += 1
+            own["cached"] += 1
+            return
+        self.transients += outcome.attempts
+        self.sim_seconds += outcome.sim_seconds
+        own["transients"] += outcome.attempts
+        own["sim_seconds"] += outcome.sim_seconds
+
+    @property
+    def overhead(self):
+        """Wall time times workers over summed transient time."""
+        return self.wall_seconds * self.workers / self.sim_seconds if self.sim_seconds else None
 
 
 _version = None
@@ -205,34 +227,257 @@ def ngspice_version():
     return _version
 
 
+def result_version():
+    """What a cached result depends on beside its deck and point: the simulator, and the
+    code that measured it."""
+    return f"{ngspice_version()} measure {measure.digest()}"
+
+
 class WorkerPool:
     """Worker processes kept across runs, so that each starts and loads libngspice once."""
 
     def __init__(self, jobs=None, run_root="build/run"):
         self.jobs = jobs or jobs_from_environment()
         self.run_root = run_root
-        self.last_deck = None
         self._pool = None
 
     def __enter__(self):
         return self
 
-    def __exit__(self, *exc):
-        self.close()
+    def __exit__(self, kind, *rest):
+        # after an error the workers may still hold tasks, so they are stopped, not joined
+        self.close(terminate=kind is not None)
 
-    def serve(self, batches):
+    def start(self):
         if self._pool is None:
             context = multiprocessing.get_context("spawn")
             counter = context.Value("i", 0)
             self._pool = context.Pool(self.jobs, initializer=_init_worker,
                                       initargs=(self.run_root, counter))
-        return self._pool.imap_unordered(_serve, batches)
+            self._processes = list(self._pool._pool)
 
-    def close(self):
+    def submit(self, batch, done):
+        """Serve batch on the next free worker; done(result, error) is called from another thread."""
+        self.start()
+        self._pool.apply_async(_serve, (batch,), callback=lambda result: done(result, None),
+                               error_callback=lambda error: done(None, error))
+
+    def dead(self):
+        """Workers that have exited. The pool never retires one, so any exit is a crash, and
+        the task it held would never come back."""
+        if self._pool is None:
+            return []
+        return [process for process in self._processes if process.exitcode is not None]
+
+    def close(self, terminate=False):
         if self._pool is not None:
-            self._pool.close()
+            if terminate:
+                self._pool.terminate()
+            else:
+                self._pool.close()
             self._pool.join()
             self._pool = None
+
+
+class Executor:
+    """Tasks to the worker pool; a point that the cache holds is answered at once."""
+
+    def __init__(self, workers, cache_dir=None, stats=None):
+        self.workers = workers
+        self.jobs = workers.jobs
+        self.cache = cache_module.Cache(cache_dir) if cache_dir else None
+        self.stats = stats or RunStats(workers=workers.jobs)
+        self.version = result_version()
+        self.finished = queue.Queue()
+        self.deck_hashes = {}
+
+    def submit(self, batch):
+        keys, todo, cached = {}, [], []
+        if self.cache is not None:
+            deck_hash = self.deck_hashes.get(batch.deck)
+            if deck_hash is None:
+                deck_hash = self.deck_hashes[batch.deck] = cache_module.deck_digest(batch.deck)
+        for point in batch.points:
+            stored = None
+            if self.cache is not None:
+                keys[point.tag] = cache_module.point_key(deck_hash, self.version, point.text())
+                stored = self.cache.get(keys[point.tag])
+            if stored is None:
+                todo.append(point)
+            else:
+                cached.append(Outcome(point.tag, result=stored, cached=True))
+        if not todo:
+            self.finished.put((batch.name, cached, keys, None))
+            return
+
+        def done(result, error):
+            self.finished.put((batch.name, cached + (result[1] if result else []), keys,
+                               (result, error)))
+        self.workers.submit(Batch(batch.name, batch.deck, todo), done)
+
+    def wait(self):
+        while True:
+            try:
+                name, outcomes, keys, served = self.finished.get(timeout=LIVENESS_POLL)
+                break
+            except queue.Empty:
+                dead = self.workers.dead()
+                if dead:
+                    raise RuntimeError(f"{len(dead)} worker(s) died (exit code "
+                                       f"{dead[0].exitcode}), so their tasks will never finish")
+        if served is not None:
+            result, error = served
+            if error is not None:
+                raise RuntimeError(f"a worker failed on {name}: {type(error).__name__}: {error}")
+            self.stats.load_seconds += result[2]
+            self.stats.peak_bytes = max(self.stats.peak_bytes, result[3])
+        for outcome in outcomes:
+            self.stats.add(name, outcome)
+            if outcome.error is None and not outcome.cached and self.cache is not None:
+                self.cache.put(keys[outcome.tag], outcome.result)
+        return name, outcomes
+
+
+# ---------------------------------------------------------------------------
+# Scheduling
+# ---------------------------------------------------------------------------
+
+class Progress:
+    """One line rewritten in place on a terminal, a line per tenth of the run in a log."""
+
+    def __init__(self, label, total, unit, stream=sys.stderr):
+        self.label = label
+        self.total = total
+        self.unit = unit
+        self.stream = stream
+        self.live = bool(stream) and hasattr(stream, "isatty") and stream.isatty()
+        self.tenths = 0
+        self.last = ""
+
+    def update(self, done, text):
+        if not self.stream:
+            return
+        line = f"[{self.label}] {done}/{self.total} {self.unit} done, {text}"
+        if self.live:
+            self.stream.write("\r" + line.ljust(len(self.last)))
+            self.stream.flush()
+            self.last = line
+            return
+        tenths = 10 * done // self.total if self.total else 10
+        if tenths > self.tenths:
+            self.tenths = tenths
+            print(line, file=self.stream, flush=True)
+
+    def close(self):
+        if self.live and self.last:
+            self.stream.write("\n")
+            self.stream.flush()
+
+
+@dataclass
+class _Job:
+    generator: object
+    sequence: int
+    depth: int = 0
+    outcomes: list = None
+    outstanding: int = 0
+
+
+class Scheduler:
+    """Runs jobs as their points come back, with no barrier between jobs.
+
+    A job is a generator that yields (name, deck, points) and is sent back the outcomes of
+    those points in the same order. Its next request is queued as soon as the last outcome
+    of the previous one arrives. Requests deeper into a job go ahead of shallower ones, and
+    a point asked for by two jobs is simulated once.
+    """
+
+    def __init__(self, executor, chunk=CHUNK, progress=None):
+        self.executor = executor
+        self.chunk = chunk
+        self.progress = progress
+        self.limit = 2 * executor.jobs
+        self.ready = []
+        self.in_flight = 0
+        self.known = {}
+        self.waiting = {}
+        self.keys = []
+        self.jobs = []
+        self.finished = 0
+        self.sequence = 0
+
+    def add(self, generator):
+        self.jobs.append(_Job(generator, len(self.jobs)))
+
+    def run(self):
+        for job in list(self.jobs):
+            self._advance(job, None)
+        while self.ready or self.in_flight:
+            while self.ready and self.in_flight < self.limit:
+                _, _, name, deck, points = heapq.heappop(self.ready)
+                self.executor.submit(Batch(name, deck, points))
+                self.in_flight += 1
+            _, outcomes = self.executor.wait()
+            self.in_flight -= 1
+            for outcome in outcomes:
+                self._resolve(outcome)
+        stuck = len(self.jobs) - self.finished
+        if stuck:
+            raise RuntimeError(f"{stuck} jobs wait on points that were never queued")
+        if self.progress:
+            self.progress.close()
+
+    @property
+    def backlog(self):
+        return sum(len(entry[4]) for entry in self.ready)
+
+    def _advance(self, job, outcomes):
+        while True:
+            try:
+                request = job.generator.send(outcomes)
+            except StopIteration:
+                self.finished += 1
+                self._report()
+                return
+            name, deck, points = request
+            job.depth += 1
+            job.outcomes = [None] * len(points)
+            job.outstanding = 0
+            fresh = []
+            for position, point in enumerate(points):
+                key = (deck, point.text())
+                if key in self.known:
+                    job.outcomes[position] = self.known[key]
+                    continue
+                job.outstanding += 1
+                if key not in self.waiting:
+                    self.waiting[key] = []
+                    fresh.append(replace(point, tag=len(self.keys)))
+                    self.keys.append(key)
+                self.waiting[key].append((job, position))
+            for start in range(0, len(fresh), self.chunk):
+                self.sequence += 1
+                heapq.heappush(self.ready, (-job.depth, self.sequence, name, deck,
+                                            fresh[start:start + self.chunk]))
+            if job.outstanding:
+                return
+            outcomes = job.outcomes
+
+    def _resolve(self, outcome):
+        key = self.keys[outcome.tag]
+        self.known[key] = outcome
+        for job, position in self.waiting.pop(key):
+            job.outcomes[position] = outcome
+            job.outstanding -= 1
+            if job.outstanding == 0:
+                self._advance(job, job.outcomes)
+
+    def _report(self):
+        if self.progress:
+            stats = self.executor.stats
+            self.progress.update(self.finished, f"{stats.transients} transients, "
+                                 f"{stats.cached} points from the cache, "
+                                 f"{self.executor.jobs} workers")
 
 
 def run(batches, jobs=None, cache_dir="build/cache/spice", run_root="build/run", label="spice",
@@ -242,48 +487,19 @@ def run(batches, jobs=None, cache_dir="build/cache/spice", run_root="build/run",
         with WorkerPool(jobs, run_root) as own:
             return run(batches, cache_dir=cache_dir, label=label, stream=stream, workers=own)
 
-    stats = RunStats(workers=workers.jobs)
     started = time.perf_counter()
-    cache = cache_module.Cache(cache_dir) if cache_dir else None
-    version = ngspice_version()
-
+    executor = Executor(workers, cache_dir)
+    progress = Progress(label, len(batches), "batches", stream) if stream else None
+    scheduler = Scheduler(executor, progress=progress)
     outcomes = {}
-    pending = []
-    keys = {}
-    for batch in batches:
-        deck_hash = cache_module.deck_digest(batch.deck)
-        todo = []
-        for point in batch.points:
-            key = cache_module.point_key(deck_hash, version, point.text())
-            keys[id(point)] = key
-            stored = cache.get(key) if cache else None
-            if stored is not None:
-                outcomes[point.tag] = Outcome(point.tag, result=stored, cached=True)
-                stats.cached += 1
-            else:
-                todo.append(point)
-        if todo:
-            pending.append(Batch(batch.name, batch.deck, todo))
 
-    total = sum(len(batch.points) for batch in pending)
-    done = 0
-    by_tag = {point.tag: point for batch in pending for point in batch.points}
-    if pending:
-        # the deck that the last run ended on is still loaded in some workers, so it goes first
-        pending.sort(key=lambda batch: batch.deck != workers.last_deck)
-        workers.last_deck = pending[-1].deck
-        for name, batch_outcomes, load_seconds, peak in workers.serve(pending):
-            stats.load_seconds += load_seconds
-            stats.peak_bytes = max(stats.peak_bytes, peak)
-            for outcome in batch_outcomes:
-                outcomes[outcome.tag] = outcome
-                stats.transients += outcome.attempts
-                stats.sim_seconds += outcome.sim_seconds
-                if outcome.error is None and cache:
-                    cache.put(keys[id(by_tag[outcome.tag])], outcome.result)
-            done += len(batch_outcomes)
-            if stream:
-                print(f"[{label}] {done}/{total} points simulated, {stats.cached} from cache, "
-                      f"{workers.jobs} workers", file=stream, flush=True)
-    stats.wall_seconds = time.perf_counter() - started
-    return outcomes, stats
+    def job(batch):
+        found = yield batch.name, batch.deck, batch.points
+        for point, outcome in zip(batch.points, found):
+            outcomes[point.tag] = replace(outcome, tag=point.tag)
+
+    for batch in batches:
+        scheduler.add(job(batch))
+    scheduler.run()
+    executor.stats.wall_seconds = time.perf_counter() - started
+    return outcomes, executor.stats

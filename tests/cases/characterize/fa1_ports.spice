@@ -1,0 +1,3 @@
+* port list of a full adder, for deck tests only
+.subckt sky130_fd_sc_hd__fa_1 A B CIN VGND VNB VPB VPWR COUT SUM
+.ends

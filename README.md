@@ -9,7 +9,7 @@ Two commands serve every use:
     make          # the main job at tt_025C_1v80
     make test     # what CI runs: unit tests, every built step, then signoff
 
-The first of them makes the Python environment in `.venv` (liberty-parser, numpy, scipy, matplotlib and pytest). `JILOAD_JOBS` sets the number of simulation workers (default: `nproc`). CI runs `.ci/run`, which installs what it uses and then calls `make test`.
+The first of them makes the Python environment in `.venv` (liberty-parser, numpy, scipy, matplotlib and pytest). `JILOAD_JOBS` sets the number of simulation workers (default: `nproc`). It must be a whole number of at least 1, and any other value stops the command with one line that names it. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 
 ## Tools
 
@@ -42,7 +42,7 @@ Each step writes one folder under `build/`, which is never committed.
 | `make dcalc` | `build/dcalc/dcalc.md` and `parity.json`, Jiload's delay calculator against OpenSTA's `report_dcalc` on every arc of the kit's Liberty and of the project's, within 3% |
 | `make mapcheck` | `build/mapcheck/`, a design mapped by Yosys onto the written Liberty and timed by OpenSTA |
 | `make signoff` | `build/signoff/jiload/report.json` |
-| `make bench` | prints the throughput of the worker pool, and the time of the delay calculator against OpenSTA on the placed designs |
+| `make bench` | prints the throughput and overhead ratio of the worker pool on the kit grids and on a whole characterisation from a cold start, and the time of the delay calculator against OpenSTA on the placed designs |
 | `make publish` | copies the Liberty to `lib/` and the short reports to `reports/` |
 
 `jiload dcalc` computes one arc of a cell under a wire_load group and prints every figure of the driver and each sink (doc/dcalc.rst). The steps `study`, `paths` and `sizing` are not built yet and stop with an error. Every part that is not built stands in `signoff/pending` with its reason.

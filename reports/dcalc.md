@@ -1,23 +1,23 @@
 # Delay calculator parity with OpenSTA
 
-Run: `jiload parity` (make dcalc) on 2026-12-19, tree 46ea229, OpenSTA 3.1.0.
+Run: `jiload parity` (make dcalc) on 2026-12-20, tree 6c768ae-dirty, OpenSTA 3.1.0.
 
 Jiload and OpenSTA computed the same nets. Each driver is one timing group of a cell driving a net of the wire-load table's fanouts (and twice its last) on each project group, with receivers of the same cell on the same pin, at the smallest, middle and largest input slew of the arc's own index. C2 and C1 are judged by their difference as a share of C1 + C2, every other figure as a share of itself. The bound is 3%.
 
 - kit: /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib (576 drivers a group)
-- jiload: build/lib/jiload__tt_025C_1v80.lib (168 drivers a group)
+- jiload: build/lib/jiload__tt_025C_1v80.lib (480 drivers a group)
 
 | Liberty | figure | compared | worst | median | misses | worst at | Jiload | OpenSTA |
 |---|---|---|---|---|---|---|---|---|
-| jiload | C2 | 1008 | 0.0000% | 0.0000% | 0 | jiload jiload_met1 n103 (longest met1 net) sky130_fd_sc_hd__inv_1 A->Y negative_unate combinational ^->v slew 0.01 fanout 14 | 6.31089e-14 fF | 0 fF |
-| jiload | Rpi | 1008 | 0.0000% | 0.0000% | 0 | jiload jiload_li1 n73 sky130_fd_sc_hd__buf_8 A->X positive_unate combinational ^->^ slew 0.01 fanout 2 | 253.021 ohm | 253.021 ohm |
-| jiload | C1 | 1008 | 0.0000% | 0.0000% | 0 | jiload jiload_met2 n53 sky130_fd_sc_hd__a21oi_1 B1->Y negative_unate combinational v->^ slew 0.01 fanout 6 | 20.4292 fF | 20.4292 fF |
-| jiload | Ceff | 1008 | 0.0000% | 0.0000% | 0 | jiload jiload_met2 n53 sky130_fd_sc_hd__a21oi_1 B1->Y negative_unate combinational v->^ slew 0.01 fanout 6 | 20.4292 fF | 20.4292 fF |
-| jiload | gate delay | 1008 | 0.0000% | 0.0000% | 0 | jiload jiload_li1 n100 sky130_fd_sc_hd__inv_1 A->Y negative_unate combinational v->^ slew 0.01 fanout 5 | 139.441 ps | 139.441 ps |
-| jiload | graph delay | 1008 | 0.0022% | 0.0000% | 0 | jiload jiload_met2 n85 sky130_fd_sc_hd__buf_8 A->X positive_unate combinational rise slew 0.629961 fanout 6 | 219.278 ps | 219.282 ps |
-| jiload | driver slew | 1008 | 0.0027% | 0.0000% | 0 | jiload jiload_li1 n87 (longest li1 net) sky130_fd_sc_hd__buf_8 A->X positive_unate combinational v->v slew 0.629961 fanout 14 | 93.0347 ps | 93.0372 ps |
-| jiload | wire delay | 5292 | 0.0079% | 0.0000% | 0 | jiload jiload_li1 n79 (longest li1 net) sky130_fd_sc_hd__buf_8 A->X positive_unate combinational fall slew 0.01 fanout 14 sink d79_s0 | 9.1565 ps | 9.15722 ps |
-| jiload | sink slew | 5292 | 0.0009% | 0.0000% | 0 | jiload jiload_li1 n151 (longest li1 net) sky130_fd_sc_hd__nand2_1 B->Y negative_unate combinational fall slew 0.01 fanout 14 sink d151_s0 | 385.38 ps | 385.376 ps |
+| jiload | C2 | 2880 | 0.0000% | 0.0000% | 0 | jiload jiload_met1 n319 (longest met1 net) sky130_fd_sc_hd__inv_1 A->Y negative_unate combinational ^->v slew 0.01 fanout 14 | 6.31089e-14 fF | 0 fF |
+| jiload | Rpi | 2880 | 0.0000% | 0.0000% | 0 | jiload jiload_li1 n73 sky130_fd_sc_hd__buf_8 A->X positive_unate combinational ^->^ slew 0.01 fanout 2 | 253.021 ohm | 253.021 ohm |
+| jiload | C1 | 2880 | 0.0000% | 0.0000% | 0 | jiload jiload_met2 n53 sky130_fd_sc_hd__a21oi_1 B1->Y negative_unate combinational v->^ slew 0.01 fanout 6 | 20.4292 fF | 20.4292 fF |
+| jiload | Ceff | 2880 | 0.0000% | 0.0000% | 0 | jiload jiload_met2 n53 sky130_fd_sc_hd__a21oi_1 B1->Y negative_unate combinational v->^ slew 0.01 fanout 6 | 20.4292 fF | 20.4292 fF |
+| jiload | gate delay | 2880 | 0.0000% | 0.0000% | 0 | jiload jiload_met2 n183 (longest met2 net) sky130_fd_sc_hd__fa_1 A->SUM positive_unate combinational ^->^ slew 0.282311 fanout 14 | 1115.29 ps | 1115.29 ps |
+| jiload | graph delay | 2880 | 0.0005% | 0.0000% | 0 | jiload jiload_li1 n48 sky130_fd_sc_hd__a21oi_1 B1->Y negative_unate combinational fall slew 0.01 fanout 1 | 24.2728 ps | 24.273 ps |
+| jiload | driver slew | 2880 | 0.0342% | 0.0000% | 0 | jiload jiload_li1 n443 sky130_fd_sc_hd__nand2_1 A->Y negative_unate combinational ^->v slew 0.282311 fanout 4 | 139.651 ps | 139.699 ps |
+| jiload | wire delay | 15120 | 0.0079% | 0.0000% | 0 | jiload jiload_li1 n79 (longest li1 net) sky130_fd_sc_hd__buf_8 A->X positive_unate combinational fall slew 0.01 fanout 14 sink d79_s0 | 9.15653 ps | 9.15725 ps |
+| jiload | sink slew | 15120 | 0.0421% | 0.0000% | 0 | jiload jiload_li1 n324 sky130_fd_sc_hd__inv_1 A->Y negative_unate combinational rise slew 0.282311 fanout 5 sink d324_s0 | 187.258 ps | 187.336 ps |
 | kit | C2 | 3456 | 0.0000% | 0.0000% | 0 | kit jiload_met1 n511 (longest met1 net) sky130_fd_sc_hd__inv_1 A->Y negative_unate combinational ^->v slew 0.01 fanout 14 | -5.6798e-14 fF | 0 fF |
 | kit | Rpi | 3456 | 0.0000% | 0.0000% | 0 | kit jiload_li1 n553 sky130_fd_sc_hd__nand2_1 B->Y negative_unate combinational ^->v slew 0.01 fanout 2 | 253.021 ohm | 253.021 ohm |
 | kit | C1 | 3456 | 0.0000% | 0.0000% | 0 | kit jiload_li1 n72 sky130_fd_sc_hd__mux2_1 A0->X positive_unate combinational v->v slew 0.01 fanout 1 | 2.09685 fF | 2.09685 fF |

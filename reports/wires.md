@@ -44,6 +44,6 @@ The 700 um wire of each layer was simulated twice in ngspice, driven by a 20 ps 
 
 | layer | delay extracted (ps) | delay ladder (ps) | difference | slew extracted (ps) | slew ladder (ps) | difference | result |
 |---|---|---|---|---|---|---|---|
-| li1 | 1271.67 | 1271.67 | 0.000% | 1899.12 | 1899.21 | +0.005% | pass |
+| li1 | 1271.67 | 1271.67 | 0.000% | 1899.11 | 1899.21 | +0.005% | pass |
 | met1 | 56.06 | 56.06 | 0.000% | 100.05 | 100.05 | +0.001% | pass |
 | met2 | 51.61 | 51.61 | 0.000% | 92.05 | 92.05 | +0.001% | pass |
