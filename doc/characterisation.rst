@@ -173,3 +173,64 @@ summed transient time), the time-step check and the pin capacitances.
 copy names the run that made it. ``jiload bench`` runs the kit grids as a
 fixed batch and a whole characterisation from a cold start, and prints the
 throughput and overhead ratio of each.
+
+7 Cost
+======
+
+Table 2 gives the cost of each cell in three cold runs at eight workers on
+this machine. The first is the characteriser before the shared transients
+and the checked time step, with three passes and rounds separated by
+barriers (commit 6c768ae with mux2_1 and fa_1 added). The second is the
+present pool and refinement with the former step rule (1% of the ramp, held
+between 0.5 ps and 5 ps) and one output a transient, the other output at
+1 fF. Its step check left fa_1 (1.84 times the limit) and mux2_1 (2.42) out,
+so that rule is not accurate enough. The third is ``jiload lib`` at commit
+5f8bcfb, which ``reports/characterisation_tt_025C_1v80.md`` reports. Worker
+seconds are the summed ngspice time of a cell's transients. The second run
+shared the machine with two probe processes, so its seconds run a little
+high.
+
+.. list-table:: Table 2. Transients and worker seconds per cell
+   :header-rows: 1
+
+   * - Cell
+     - 6c768ae
+     - present pool, former step
+     - 5f8bcfb
+   * - a21oi_1
+     - 2916, 147.1 s
+     - 2924, 172.7 s
+     - 2932, 275.5 s
+   * - buf_8
+     - 666, 167.0 s
+     - 674, 271.0 s
+     - 674, 195.6 s
+   * - fa_1
+     - 4716, 1383.1 s
+     - 3772, 1467.7 s
+     - 2774, 1216.5 s
+   * - inv_1
+     - 882, 18.3 s
+     - 890, 25.5 s
+     - 890, 27.6 s
+   * - mux2_1
+     - 2882, 278.4 s
+     - 1498, 231.7 s
+     - 1500, 238.0 s
+   * - nand2_1
+     - 1270, 51.5 s
+     - 1278, 62.6 s
+     - 1280, 73.3 s
+   * - total
+     - 13344, 2045.4 s
+     - 11036, 2231.2 s
+     - 10050, 2026.5 s
+   * - wall time, overhead ratio
+     - 346 s, 1.35
+     - 348 s, 1.19
+     - 271 s, 1.06
+
+The shared transients take fa_1 from 3772 to 2774 transients. The checked
+step is dearer than the former rule on the small cells, whose slow-ramp,
+small-load points now run at 1.15 ps instead of 5 ps, and cheaper on fa_1 and
+buf_8 at large loads. The first run's wall time includes its start-up.
