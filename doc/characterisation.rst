@@ -21,11 +21,14 @@ the same files (``netlist`` in ``signoff/jiload.toml``).
 The device models are the kit's ``libs.tech/combined`` files. For each corner
 ``jiload models`` writes ``build/models/CORNER.spice``, which holds the
 corner's parameters and ``.include`` lines for the fet parameters, the nominal
-resistor and capacitor parameters, the global models and the fet models. It
-loads in about 0.25 s against about 12 s for the whole ``sky130.lib.spice``
-section, and ``tests/test_models.py`` finds the same delay with both to the
-last digit. A cell with a device outside the fet models does not load, and
-its run fails.
+resistor and capacitor parameters, the global models, the fet models and the
+kit's legacy corner file (``corners/tt.spice`` at tt). The legacy file alone
+holds the models of the four sky130_fd_pr__special_nfet_01v8 devices of
+dfxtp_1. The include loads in under a second against about 10 s for the
+whole ``sky130.lib.spice`` section, and ``tests/test_models.py`` finds the
+same delay with both to the last printed digit on inv_1 and on a dfxtp_1
+clock-to-output point. A cell with a device outside these models does not
+load, and its run fails.
 
 2 Simulation
 ============
@@ -143,8 +146,8 @@ centres of the final grid are simulated once more and reported. An arc with a
 centre still past the whole bound (5% or 2 ps) after its last pass is left
 out of the written library, and ``jiload lib`` fails unless it stands in
 ``signoff/pending`` as ``flow:arc:CELL/CORNER/PIN->OUTPUT``, with ``/SENSE``
-added for a split group. A row for an arc that is written again fails the run
-too.
+added for a split group and ``/enable`` or ``/disable`` for a three-state
+arc. A row for an arc that is written again fails the run too.
 
 5 Pin capacitance
 =================
@@ -159,7 +162,147 @@ Miller charge of a switching output. ``capacitance`` is their mean.
 of the input level (charge from the integral of C(V)), which agreed within
 0.6%.
 
-6 Results
+6 Three-state outputs
+=====================
+
+An output with a ``three_state`` function (ebufn_2's Z, disabled while TE_B
+is high) has its combinational arcs characterised only in the states that
+enable it, and two more arcs from each pin of the ``three_state`` function.
+The deck can hold each three-state output at a level through a switch (1 ohm
+on, 1 Tohm off), because a disabled output keeps whatever level the operating
+point leaves on it. Every point of the cell sets the switch, open or closed,
+so no point depends on the one run before it in the same session.
+
+Table 2 gives the measurement of each three-state arc.
+
+.. list-table:: Table 2. Three-state arcs
+   :header-rows: 1
+
+   * - Arc
+     - Stimulus
+     - Figures
+   * - ``three_state_enable`` (TE_B falling)
+     - the output floats in the operating point, is held at the rail it
+       leaves from 100 ps to 1.07 ns, and TE_B's ramp starts at 1.1 ns; A is
+       at the level then driven
+     - delay and slew as for a combinational arc, at the point's load
+   * - ``three_state_disable`` (TE_B rising)
+     - the output held at half the supply throughout, A at the level driven
+       before the edge
+     - delay from TE_B's 50% crossing to the last time the current into the
+       hold, in its sense before the edge, falls to 10% of its level before
+       the edge
+
+The enabled output's internal stack nodes keep the charge of an operating
+point in which the output floated, as ``signoff``'s bench leaves them. Held at
+the rail from the operating point on, the stack starts discharged and the
+enable delay at 10 ps and 3.25 fF comes out 5% slower and the slew at 1.5 ns
+7% faster than from a floating start (review of this change, Table 4 of the
+design review). With the floating start the enable figures that ``signoff``
+printed agree within 1%.
+
+The held output takes no charge from its load, so the disable delay does not
+depend on the load and the points of one slew share one transient. A disabled
+output makes no edge, so the disable group's transitions are the scalar 0.
+``signoff`` does not simulate disable arcs, and ``tests/test_constraint.py``
+compares one point with a separate deck that measures the same current with
+``.meas``. The kit's disable cell_rise rises with the input slew (157.1 ps at
+1.5 ns) while this definition gives a release that falls slightly at the
+slowest slews (121.8 ps at 1.5 ns), so the disable tables are the project's
+own definition and are compared with the kit for information only.
+
+An input edge that enables an output is also run with that output held at the
+rail it leaves until 20 ps in the pin capacitance points, so that TE_B's
+capacitance is taken with Z where the enable arc starts it.
+
+The output's own capacitance is charge over swing with its driver off. A
+second deck drives the output from a source with a 100 ps ramp, in every state
+of the inputs that disables it (A at 0 and at 1 with TE_B high), and the
+largest charge is kept. ``tests/test_capacitance.py`` compares it with a
+small-signal sweep of the output level (within 7%). ``signoff`` requires a
+three-state output to carry a capacitance and simulates its tables with the
+index as the load outside the cell, so the tables are indexed that way. OpenSTA
+adds the output's own capacitance to the load of the net before it reads
+those tables, so it times ebufn_2 Z as if that capacitance were outside the
+cell as well, which the extracted netlist already holds. The kit indexes its
+ebufn_2 tables by the load plus the pin's 2.754 fF instead, so at a given index
+value the kit's delays are those of a smaller load. This stands in
+``signoff/pending`` as ``flow:liberty:ebufn_2_output_capacitance``, and the
+reference bench and the timed paths must reckon with it.
+
+7 Flip-flop
+===========
+
+A cell with an ``ff`` group (dfxtp_1) has one arc from its clock to each
+output that follows the stored state, a ``rising_edge`` group whose two
+states are the levels of D stored. Each point first stores the other level
+with a clock pulse from 20 ps to 400 ps with 10 ps edges, moves D to the level
+to store at 450 ps, and starts the measured clock edge at 1.5 ns. The data
+moves a nanosecond ahead of the measured edge because the delay still
+shortens by about 0.2 ps (of 272 ps) between data that moved 0.7 ns and 1 ns
+ahead. The output is held at the stored level by a switch until 20 ps before
+the measured edge. The flip-flop drives that level already, so the switch only
+charges the load, which at 162 fF would otherwise still be 10% off its rail
+when the edge starts (cell_fall at 10 ps came out 8.6% fast that way). The
+output must rest at the other rail before the measured edge, or the point
+fails. ``build/lib/states.json`` gives the timing type of every arc, and for
+clock to output the state is the level of D stored.
+
+Setup, hold and the clock's minimum pulse width are found by bisection on the
+kit's constraint grid (clock slew by data slew for setup and hold, clock slew
+for pulse width), at the least load of the clock-to-output grid. The
+criterion is that Q takes the stored level, crossing its 50% level once and
+never back, with a clock-to-output delay at most 10% above that of a
+reference run on the same slews in which the data keeps 2 ns clear of the
+edge. Table 3 gives the offsets and their brackets.
+
+.. list-table:: Table 3. Constraint runs
+   :header-rows: 1
+
+   * - Table
+     - Offset
+     - Bracket
+   * - ``setup_rising``
+     - data threshold crossing to the clock's, the data moving to the level
+       stored (rise_constraint: D rising)
+     - -1 ns to 2 ns
+   * - ``hold_rising``
+     - clock threshold crossing to the data's, the data leaving the level
+       stored (rise_constraint: D rising), after resting at it for at least
+       1 ns
+     - -1.5 ns to 1.5 ns
+   * - ``min_pulse_width``
+     - threshold crossings of the clock's two edges (rise_constraint: high
+       pulse, fall_constraint: low pulse); a pulse shorter than its ramps
+       is a triangle that does not reach the rail
+     - 1 ps to 3 ns
+
+Both ends of a bracket are run before any step, and a bracket whose low end
+passes or whose high end fails is an error that names the entry, because the
+kit's hold of D falling runs from -0.52 ns to +0.14 ns and a bracket that
+holds no root would otherwise return its end. The bisection stops when the
+bracket is 0.5 ps wide, or after 20 steps, and the written value is the
+passing end, so the cell works at it. The fastest entry of each table is run
+again at a tenth of the time step, where the reference delay must agree
+within 0.1% or 0.1 ps and the found value must still pass. An entry that
+fails leaves its whole group out of the library, and ``jiload lib`` then
+fails unless the group stands in ``signoff/pending`` as
+``flow:constraint:CELL/CORNER/TIMING_TYPE``. ``signoff`` checks each
+constraint at one grid point (the cell must work at the written value and be
+disturbed 30% short of it), and ``tests/test_constraint.py`` compares the
+setup at one point with a separate deck that steps D past the clock.
+
+At slow clock slews the minimum pulse width is shorter than the clock's ramp,
+so the pulse that still captures is a triangle that does not reach the rail
+(a high pulse of 453 ps at 1.5 ns peaks at about 1.06 V). The kit gives the
+full ramp there (833 ps and 2500 ps at 0.5 ns and 1.5 ns), so its pulses reach
+the rails. The project keeps the capture bound, because a full-ramp floor would
+leave the cell working 30% short of the written value, which ``signoff``
+counts as a miss. For the low pulse at 1.5 ns the output is not captured below
+the written width, and just above it the delay is shorter than the reference,
+because the clock rises from above the low rail.
+
+8 Results
 =========
 
 ``jiload lib`` writes ``build/lib/characterisation.md`` and
@@ -168,16 +311,65 @@ added points and worst centre, the propagation delays tpHL and tpLH and their
 mean at the kit's index entries nearest 100 ps of input slew and 5 fF of load
 (the objective of the sizing study), the transients and worker seconds of
 each cell, the overhead ratio of the run (wall time times workers over the
-summed transient time), the time-step check and the pin capacitances.
-``make publish`` copies the report to ``reports/`` with the Liberty, and the
-copy names the run that made it. ``jiload bench`` runs the kit grids as a
-fixed batch and a whole characterisation from a cold start, and prints the
-throughput and overhead ratio of each.
+summed transient time), the time-step check, the pin capacitances and the
+flip-flop's constraints beside the kit's. ``make publish`` copies the report
+to ``reports/`` with the Liberty, and the copy names the run that made it.
+``jiload bench`` runs the kit grids as a fixed batch and a whole
+characterisation from a cold start, and prints the throughput and overhead
+ratio of each.
 
-7 Cost
+Table 4 gives, for each cell of the published Liberty, the arc that
+``signoff run signoff/jiload.toml`` found furthest from its fresh ngspice run
+(as a share of the arc bound of 5% or 2 ps) and the median error of the
+cell's delay and slew entries against the kit's tables, from that run's
+``models/reference.tt.csv``. The median over all 7320 entries is 7.60%, within
+the 10% that ``signoff`` allows. ebufn_2 is furthest from the kit because of
+the load index of its output (section 6).
+
+.. list-table:: Table 4. Sign-off figures per cell
+   :header-rows: 1
+
+   * - Cell
+     - Furthest arc
+     - Share of the bound
+     - Median error against the kit
+   * - a21oi_1
+     - A2 to Y fall slew, between grid points
+     - 0.25
+     - 5.58%
+   * - mux2_1
+     - S to X negative_unate fall slew, between grid points
+     - 0.23
+     - 7.58%
+   * - fa_1
+     - CIN to COUT fall slew, between grid points
+     - 0.16
+     - 8.49%
+   * - ebufn_2
+     - TE_B to Z enable rise slew, between grid points
+     - 0.20
+     - 10.67%
+   * - buf_8
+     - A to X rise delay, between grid points
+     - 0.11
+     - 8.89%
+   * - dfxtp_1
+     - CLK to Q fall delay, between grid points
+     - 0.15
+     - 5.06%
+   * - inv_1
+     - A to Y fall slew, between grid points
+     - 0.12
+     - 9.39%
+   * - nand2_1
+     - A to Y rise slew, between grid points
+     - 0.27
+     - 8.68%
+
+9 Cost
 ======
 
-Table 2 gives the cost of each cell in three cold runs at eight workers on
+Table 5 gives the cost of each cell in four cold runs at eight workers on
 this machine. The first is the characteriser before the shared transients
 and the checked time step, with three passes and rounds separated by
 barriers (commit 6c768ae with mux2_1 and fa_1 added). The second is the
@@ -185,52 +377,76 @@ present pool and refinement with the former step rule (1% of the ramp, held
 between 0.5 ps and 5 ps) and one output a transient, the other output at
 1 fF. Its step check left fa_1 (1.84 times the limit) and mux2_1 (2.42) out,
 so that rule is not accurate enough. The third is ``jiload lib`` at commit
-5f8bcfb, which ``reports/characterisation_tt_025C_1v80.md`` reports. Worker
+5f8bcfb. The fourth is ``jiload lib`` of the commit that adds ebufn_2 and
+dfxtp_1, which ``reports/characterisation_tt_025C_1v80.md`` reports. Worker
 seconds are the summed ngspice time of a cell's transients. The second run
 shared the machine with two probe processes, so its seconds run a little
 high.
 
-.. list-table:: Table 2. Transients and worker seconds per cell
+.. list-table:: Table 5. Transients and worker seconds per cell
    :header-rows: 1
 
    * - Cell
      - 6c768ae
      - present pool, former step
      - 5f8bcfb
+     - ebufn_2 and dfxtp_1 added
    * - a21oi_1
      - 2916, 147.1 s
      - 2924, 172.7 s
      - 2932, 275.5 s
+     - 2932, 268.3 s
    * - buf_8
      - 666, 167.0 s
      - 674, 271.0 s
      - 674, 195.6 s
+     - 674, 173.1 s
+   * - dfxtp_1
+     -
+     -
+     -
+     - 867, 714.7 s
+   * - ebufn_2
+     -
+     -
+     -
+     - 497, 105.0 s
    * - fa_1
      - 4716, 1383.1 s
      - 3772, 1467.7 s
      - 2774, 1216.5 s
+     - 2762, 1010.2 s
    * - inv_1
      - 882, 18.3 s
      - 890, 25.5 s
      - 890, 27.6 s
+     - 890, 25.1 s
    * - mux2_1
      - 2882, 278.4 s
      - 1498, 231.7 s
      - 1500, 238.0 s
+     - 1500, 227.0 s
    * - nand2_1
      - 1270, 51.5 s
      - 1278, 62.6 s
      - 1280, 73.3 s
+     - 1280, 63.0 s
    * - total
      - 13344, 2045.4 s
      - 11036, 2231.2 s
      - 10050, 2026.5 s
+     - 11402, 2586.4 s
    * - wall time, overhead ratio
      - 346 s, 1.35
      - 348 s, 1.19
      - 271 s, 1.06
+     - 344 s, 1.06
 
 The shared transients take fa_1 from 3772 to 2774 transients. The checked
 step is dearer than the former rule on the small cells, whose slow-ramp,
 small-load points now run at 1.15 ps instead of 5 ps, and cheaper on fa_1 and
 buf_8 at large loads. The first run's wall time includes its start-up.
+dfxtp_1 costs the most per transient, because every point first runs the
+preset pulse, its 42 constraint entries take 16 runs each (the reference,
+both bracket ends and 13 steps), and six of them are run again at a tenth of
+the step.

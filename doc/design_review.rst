@@ -522,6 +522,53 @@ change.
        ``tests/test_pool.py``: a killed worker fails the run.
        ``tests/test_scheduler.py``: ``1_0`` and `` 4`` are refused.
 
+   * - Characterisation of ebufn_2 and dfxtp_1 (``jiload lib``). Enable and
+       disable arcs of a three-state output with a hold switch in the deck,
+       the output's own capacitance with its driver off, clock to output
+       after a preset pulse, setup, hold and pulse width by bisection on a
+       10% push-out, and the kit's legacy corner file in the model include.
+     - High: the measured clock edge started while the output was still
+       settling from the preset (1.62 V at 162 fF), so cell_fall at 10 ps
+       and 162 fF came out 749.9 ps against 820.7 ps with the edge 5 ns
+       later (-8.6%). High: the enable arc held Z at its rail from the
+       operating point, which leaves the stack nodes discharged, where
+       ``signoff``'s bench lets Z float first. A=1 at 10 ps and 3.25 fF gave
+       72.60 ps against 69.11 ps (+5.05%), and the slew at 1.5 ns 214.5 ps
+       against 231.6 ps (-7.4%). Medium: OpenSTA adds Z's own capacitance
+       to the load of tables indexed by the load outside the cell (A to Z
+       rise 214.0 ps against 170.9 ps at 122 ps and 5.91 fF). Medium: pulse
+       widths at slow clocks are triangles that do not reach the rail (453
+       and 919 ps at 1.5 ns against the kit's 2500 ps). Low to medium: a
+       failed constraint entry left the whole cell out. Low: states.json
+       held no timing type. Low: TE_B's capacitance was taken with Z
+       floating (4.2527 against 4.3337 fF). Low: no time-step check on
+       constraint runs. Low: three wording faults in the method. Sound: the
+       offsets, table senses and index order, both bracket ends against the
+       kit's extremes, a single pass-to-fail step in scans across whole
+       brackets, stop times (5 ns more changed nothing), the data move after
+       the preset, the hold switch set by every point (results equal
+       whatever ran before), the disable delay's independence of load, and
+       the model include.
+     - The output of a flip-flop is held at the stored level until 20 ps
+       before the measured edge (820.7 ps now). The enable output floats in
+       the operating point, is held from 100 ps to 1.07 ns and the ramp
+       starts at 1.1 ns; ``signoff``'s enable figures now agree within 1%.
+       The double count stands in ``signoff/pending`` with a ``tool:``
+       reason and is written in the method. The capture bound of the pulse
+       width is kept and its triangles written in the method, because a
+       full-ramp floor would leave the cell working 30% short of the written
+       value. A failed entry leaves its group out, listed as
+       ``flow:constraint:CELL/CORNER/TIMING_TYPE``. states.json gives the
+       timing type. Enabling edges in the capacitance points start Z at the
+       rail it leaves. The fastest entry of each constraint table is run
+       again at a tenth of the step. The wording was corrected.
+     - ``tests/test_constraint.py``: synthetic bisections and jobs, the
+       stimulus crossings, the step check of a constraint, a group left out
+       whole, setup against a separate deck (73.28 against 73.36 ps) and the
+       disable delay against a separate deck.
+       ``tests/test_characterize.py``: the constraint pending key and its
+       stale row. ``signoff run`` on the two cells after the fixes.
+
 5 Findings of the review of the revised plan
 ============================================
 

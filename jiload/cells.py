@@ -17,9 +17,9 @@ CELLS = (
     Cell("a21oi_1", "studied", True),
     Cell("mux2_1",  "studied", True),
     Cell("fa_1",    "studied", True),
-    Cell("ebufn_2", "studied", False),
+    Cell("ebufn_2", "studied", True),
     Cell("buf_8",   "studied", True),
-    Cell("dfxtp_1", "studied", False),
+    Cell("dfxtp_1", "studied", True),
     Cell("inv_1",   "helper",  True),
     Cell("nand2_1", "helper",  True),
 )

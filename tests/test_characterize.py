@@ -158,7 +158,9 @@ def test_non_unate_arc_is_written_as_one_group_per_sense(tmp_path):
     include.write_text("* empty\n")
     spec = {"cell": "sky130_fd_sc_hd__mux2_1", "inputs": ["A0", "A1", "S"],
             "outputs": [{"name": "X", "function": "(A0&!S) | (A1&S)"}],
-            "grids": {(pin, "X"): ([10 * PS, 100 * PS], [1e-15, 4e-15]) for pin in ("A0", "A1", "S")}}
+            "ff": None,
+            "grids": {(pin, "X", "combinational"): ([10 * PS, 100 * PS], [1e-15, 4e-15])
+                      for pin in ("A0", "A1", "S")}}
     netlist = Path(__file__).parent / "cases" / "characterize" / "mux2_ports.spice"
     cell_sweep = characterise.sweeps_for(spec, netlist, include, tt)
     groups = {arc.name: arc for arc in cell_sweep.arcs}
@@ -184,6 +186,29 @@ def test_cell_left_out_must_stand_on_the_pending_list():
     assert characterise.listing({"sky130_fd_sc_hd__fa_1": "a point failed"}, [], [], listed,
                                 tt)[1] == 0
     assert characterise.listing(failures, [], [], set(), tt)[1] == 1
+
+
+def test_constraint_group_left_out_must_stand_on_the_pending_list():
+    from jiload.characterize import constraint
+    from jiload.corners import corner
+    tt = corner("tt_025C_1v80")
+    cell = "sky130_fd_sc_hd__dfxtp_1"
+    key = f"flow:constraint:{cell}/tt/hold_rising"
+    assert characterise.constraint_key(cell, tt, "hold_rising") == key
+    left = [(cell, "hold_rising", ["bracket [-1.5, 1.5] ns does not straddle the criterion"])]
+
+    lines, status = characterise.listing({}, [], [], {key}, tt, left)
+    assert status == 0 and lines == [f"left out {cell} hold_rising: bracket [-1.5, 1.5] ns "
+                                     f"does not straddle the criterion; listed as {key}"]
+    lines, status = characterise.listing({}, [], [], set(), tt, left)
+    assert status == 1 and "NOT listed" in lines[0]
+
+    # a row for a group that is written again must go
+    flop = constraint.Flop(cell, "", "CLK", "D", "Q", ["CLK", "D"], ["Q"], 1.8, 0.5e-15)
+    written = timing.CellSweep(cell, "", ["CLK", "D"], ["Q"], 1.8, [], flop=flop)
+    lines, status = characterise.listing({}, [], [written], {key}, tt)
+    assert status == 1 and lines == [f"{key} is written now, so its pending row must go"]
+    assert characterise.listing({}, [], [written], {key}, tt, left)[1] == 0
 
 
 # ---------------------------------------------------------------------------
@@ -230,7 +255,7 @@ def test_arc_past_the_whole_bound_is_left_out_and_must_be_listed():
 def test_arc_left_out_has_no_timing_group():
     cell = "sky130_fd_sc_hd__fa_1"
     # B and CIN have no arcs here, so the spec holds A alone
-    spec = {"cell": cell, "area": 20.0, "pg_pins": [], "inputs": ["A"],
+    spec = {"cell": cell, "area": 20.0, "pg_pins": [], "inputs": ["A"], "ff": None,
             "outputs": [{"name": "SUM", "function": "(A^B)^CIN"}]}
     past, inside = centred_sweep(2.01, split=True), centred_sweep(1.99, split=True)
     from jiload.characterize.function import by_sense
@@ -351,8 +376,9 @@ def test_arcs_of_one_input_share_its_first_output_grid(tmp_path):
     spec = {"cell": "sky130_fd_sc_hd__fa_1", "inputs": ["A", "B", "CIN"],
             "outputs": [{"name": "COUT", "function": "(A&B) | (A&CIN) | (B&CIN)"},
                         {"name": "SUM", "function": "(A^B)^CIN"}],
-            "grids": {**{(pin, "COUT"): cout_grid for pin in ("A", "B", "CIN")},
-                      **{(pin, "SUM"): sum_grid for pin in ("A", "B", "CIN")}}}
+            "ff": None,
+            "grids": {**{(pin, "COUT", "combinational"): cout_grid for pin in ("A", "B", "CIN")},
+                      **{(pin, "SUM", "combinational"): sum_grid for pin in ("A", "B", "CIN")}}}
     netlist = Path(__file__).parent / "cases" / "characterize" / "fa1_ports.spice"
     cell_sweep = characterise.sweeps_for(spec, netlist, include, tt)
     for arc_sweep in cell_sweep.arcs:
@@ -374,7 +400,8 @@ def test_time_step_check_covers_every_arc_and_state_at_its_tightest_point(tmp_pa
     spec = {"cell": "sky130_fd_sc_hd__fa_1", "inputs": ["A", "B", "CIN"],
             "outputs": [{"name": "COUT", "function": "(A&B) | (A&CIN) | (B&CIN)"},
                         {"name": "SUM", "function": "(A^B)^CIN"}],
-            "grids": {(pin, output): grid for pin in ("A", "B", "CIN")
+            "ff": None,
+            "grids": {(pin, output, "combinational"): grid for pin in ("A", "B", "CIN")
                       for output in ("COUT", "SUM")}}
     netlist = Path(__file__).parent / "cases" / "characterize" / "fa1_ports.spice"
     cell_sweep = characterise.sweeps_for(spec, netlist, include, tt)

@@ -6,7 +6,8 @@ import itertools
 
 import pytest
 
-from jiload.characterize.function import Function, FunctionError, arcs, output_direction
+from jiload.characterize.function import (Function, FunctionError, arcs, by_sense, edge_arcs,
+                                          output_direction, three_state_arcs)
 
 
 def truth_table(function, pins):
@@ -146,3 +147,116 @@ def test_output_cannot_be_an_input_of_its_own_function():
 ])
 def test_output_direction(input_edge, sense, output_edge):
     assert output_direction(input_edge, sense) == output_edge
+
+
+# ---------------------------------------------------------------------------
+# Three-state arcs
+# ---------------------------------------------------------------------------
+
+def edges_by_state(arc, input_edge):
+    return {state: output_direction(input_edge, sense) for state, sense in zip(arc.states, arc.senses)}
+
+
+def test_ebufn_enable_and_disable_arcs():
+    enable, disable = three_state_arcs("Z", "(A)", "(TE_B)", ["A", "TE_B"])
+
+    assert (enable.related_pin, enable.output) == ("TE_B", "Z")
+    assert enable.timing_type == "three_state_enable"
+    assert enable.sense == "negative_unate"
+    assert enable.input_edges == ("fall",)
+    assert edges_by_state(enable, "fall") == {(("A", 0),): "fall", (("A", 1),): "rise"}
+
+    assert (disable.related_pin, disable.output) == ("TE_B", "Z")
+    assert disable.timing_type == "three_state_disable"
+    assert disable.sense == "positive_unate"
+    assert disable.input_edges == ("rise",)
+    # a disable arc's edge is the level the output leaves: 0 to Z times as a rise
+    assert edges_by_state(disable, "rise") == {(("A", 0),): "rise", (("A", 1),): "fall"}
+
+
+def test_three_state_keeps_only_enabled_states():
+    found = by_pin(arcs("Z", "(A)", ["A", "TE_B"], three_state="(TE_B)"))
+    assert sorted(found) == ["A"]
+    assert found["A"].states == ((("TE_B", 0),),)
+    assert found["A"].sense == "positive_unate"
+    assert found["A"].timing_type == "combinational"
+
+
+def test_active_high_enable_enables_on_the_rising_edge():
+    enable, disable = three_state_arcs("Z", "A", "!EN", ["A", "EN"])
+    assert (enable.timing_type, enable.sense, enable.input_edges) == (
+        "three_state_enable", "positive_unate", ("rise",))
+    assert edges_by_state(enable, "rise") == {(("A", 0),): "fall", (("A", 1),): "rise"}
+    assert (disable.timing_type, disable.sense, disable.input_edges) == (
+        "three_state_disable", "negative_unate", ("fall",))
+    assert edges_by_state(disable, "fall") == {(("A", 0),): "rise", (("A", 1),): "fall"}
+
+    found = by_pin(arcs("Z", "A", ["A", "EN"], three_state="!EN"))
+    assert sorted(found) == ["A"]
+    assert found["A"].states == ((("EN", 1),),)
+
+
+def test_three_state_not_unate_in_its_pin_fails():
+    with pytest.raises(FunctionError, match=r"three_state 'TE_B \^ A' of Z is not unate in A"):
+        three_state_arcs("Z", "A", "TE_B ^ A", ["A", "TE_B"])
+
+
+def test_three_state_naming_a_non_input_fails():
+    with pytest.raises(FunctionError, match="three_state of Z names EN, which are not input pins"):
+        three_state_arcs("Z", "A", "EN", ["A", "TE_B"])
+    with pytest.raises(FunctionError, match="three_state of Z names EN, which are not input pins"):
+        arcs("Z", "A", ["A", "TE_B"], three_state="EN")
+
+
+# ---------------------------------------------------------------------------
+# Clocked arcs
+# ---------------------------------------------------------------------------
+
+def test_flip_flop_has_one_rising_edge_arc():
+    [arc] = edge_arcs("Q", "D", "CLK", ["CLK", "D"])
+    assert (arc.related_pin, arc.output) == ("CLK", "Q")
+    assert (arc.timing_type, arc.sense, arc.input_edges) == ("rising_edge", "non_unate", ("rise",))
+    assert edges_by_state(arc, "rise") == {(("D", 0),): "fall", (("D", 1),): "rise"}
+
+
+def test_inverted_next_state_swaps_the_output_edges():
+    [arc] = edge_arcs("Q", "!D", "CLK", ["CLK", "D"])
+    assert edges_by_state(arc, "rise") == {(("D", 0),): "rise", (("D", 1),): "fall"}
+
+
+@pytest.mark.parametrize("clocked_on, inputs", [
+    ("CLK & GATE", ["CLK", "D", "GATE"]),
+    ("!CLK",       ["CLK", "D"]),
+    ("CLK'",       ["CLK", "D"]),
+    ("1",          ["CLK", "D"]),
+])
+def test_clock_that_is_not_a_single_rising_pin_fails(clocked_on, inputs):
+    with pytest.raises(FunctionError, match="is not a single rising clock"):
+        edge_arcs("Q", "D", clocked_on, inputs)
+
+
+def test_next_state_naming_its_clock_fails():
+    with pytest.raises(FunctionError, match="next_state 'D & CLK' of Q names its clock CLK"):
+        edge_arcs("Q", "D & CLK", "CLK", ["CLK", "D"])
+
+
+def test_next_state_naming_a_non_input_fails():
+    with pytest.raises(FunctionError, match="next_state of Q names E, which are not input pins"):
+        edge_arcs("Q", "E", "CLK", ["CLK", "D"])
+
+
+def test_clock_naming_a_non_input_fails():
+    with pytest.raises(FunctionError, match="CK"):
+        edge_arcs("Q", "D", "CK", ["CLK", "D"])
+
+
+def test_by_sense_leaves_a_rising_edge_arc_whole():
+    [arc] = edge_arcs("Q", "D", "CLK", ["CLK", "D"])
+    assert by_sense(arc) == [arc]
+
+
+def test_by_sense_splits_a_combinational_non_unate_arc():
+    select = by_pin(arcs("X", "(A0&!S) | (A1&S)", ["A0", "A1", "S"]))["S"]
+    positive, negative = by_sense(select)
+    assert (positive.sense, positive.states) == ("positive_unate", ((("A0", 0), ("A1", 1)),))
+    assert (negative.sense, negative.states) == ("negative_unate", ((("A0", 1), ("A1", 0)),))

@@ -619,3 +619,97 @@ def test_a_stale_view_entry_is_replaced(tmp_path, cache):
     again = reader.library_view(SMALL, cache_dir=cache)
     assert reader.cell_names(again) == reader.cell_names(view)
     assert entry.read_bytes() != b"not a pickle"
+
+
+# ---------------------------------------------------------------------------
+# Flip-flops
+# ---------------------------------------------------------------------------
+
+FLOP = Path(__file__).parent / "cases" / "liberty" / "flop.lib"
+FLOP_GROUP = '''        ff ("IQ", "IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+'''
+
+
+def flop_variant(tmp_path, old, new):
+    text = FLOP.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "flop_variant.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_ff_group(cache):
+    library = reader.read_liberty(FLOP, cache_dir=cache)
+    assert reader.cell_ff(library, "test_flop") == {
+        "state": "IQ", "state_inverted": "IQ_N", "clocked_on": "CLK", "next_state": "D"}
+    assert reader.cell_ff(library, "test_buf") is None
+
+
+def test_ff_group_keeps_a_clock_expression(tmp_path, cache):
+    path = flop_variant(tmp_path, 'clocked_on : "CLK";', 'clocked_on : "!CLK";')
+    assert reader.cell_ff(reader.read_liberty(path, cache_dir=cache), "test_flop")["clocked_on"] == "!CLK"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (FLOP_GROUP, FLOP_GROUP + FLOP_GROUP.replace('"IQ", "IQ_N"', '"IQ2", "IQ2_N"'),
+     "cell test_flop ff: the cell has 2 ff groups"),
+    ('            next_state : "D";\n', "",
+     "cell test_flop ff: missing attribute next_state"),
+    ('            clocked_on : "CLK";\n', "",
+     "cell test_flop ff: missing attribute clocked_on"),
+    ('next_state : "D";', 'next_state : "D";\n            next_state : "!D";',
+     "cell test_flop ff: attribute next_state is given 2 times"),
+    ('next_state : "D";', 'next_state : "D";\n            clear : "!RESET_B";',
+     "cell test_flop ff: clear is not supported"),
+    ('next_state : "D";', 'next_state : "D";\n            preset : "!SET_B";',
+     "cell test_flop ff: preset is not supported"),
+    ('ff ("IQ", "IQ_N")', 'ff ("IQ")', "cell test_flop ff: the group names 1 variables, not two"),
+])
+def test_garbled_ff_group_fails_naming_the_cell(tmp_path, cache, old, new, message):
+    library = reader.read_liberty(flop_variant(tmp_path, old, new), cache_dir=cache)
+    with pytest.raises(LibertyError, match=message):
+        reader.cell_ff(library, "test_flop")
+    assert reader.cell_ff(library, "test_buf") is None
+
+
+def test_ff_of_an_unknown_cell_fails(cache):
+    library = reader.read_liberty(FLOP, cache_dir=cache)
+    with pytest.raises(LibertyError, match="cell nokit_flop is missing"):
+        reader.cell_ff(library, "nokit_flop")
+
+
+def test_view_gives_the_ff_group_of_the_parsed_library(cache):
+    library = reader.read_liberty(FLOP, cache_dir=cache)
+    view = reader.library_view(FLOP, cache_dir=cache)
+    for cell in ("test_flop", "test_buf"):
+        assert reader.cell_ff(view, cell) == reader.cell_ff(library, cell)
+        assert reader.cell_pins(view, cell) == reader.cell_pins(library, cell)
+    again = reader.library_view(FLOP, cache_dir=cache)
+    assert reader.cell_ff(again, "test_flop") == reader.cell_ff(library, "test_flop")
+    with pytest.raises(LibertyError, match="cell nokit_flop is missing"):
+        reader.cell_ff(view, "nokit_flop")
+
+
+def test_view_keeps_an_ff_error_until_the_ff_is_asked_for(tmp_path, cache):
+    path = flop_variant(tmp_path, 'next_state : "D";', 'next_state : "D";\n            clear : "!RESET_B";')
+    view = reader.library_view(path, cache_dir=cache)
+    assert [pin["name"] for pin in reader.cell_pins(view, "test_flop")] == ["CLK", "D", "Q"]
+    with pytest.raises(LibertyError, match="cell test_flop ff: clear is not supported"):
+        reader.cell_ff(view, "test_flop")
+
+
+def test_view_of_an_earlier_version_is_built_again(cache):
+    reader.library_view(FLOP, cache_dir=cache)
+    [entry] = Path(cache).glob("*.view.pickle")
+    payload = pickle.loads(entry.read_bytes())
+    payload["version"] = reader.VIEW_VERSION - 1
+    for cell in payload["view"].cells.values():
+        del cell["ff"]
+    entry.write_bytes(pickle.dumps(payload))
+
+    view = reader.library_view(FLOP, cache_dir=cache)
+    assert reader.cell_ff(view, "test_flop")["next_state"] == "D"
+    assert pickle.loads(entry.read_bytes())["version"] == reader.VIEW_VERSION

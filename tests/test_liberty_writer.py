@@ -516,3 +516,159 @@ def test_failed_write_keeps_the_old_file(tmp_path, case):
     with pytest.raises(WriterError):
         writer.write_library(path, corner("tt_025C_1v80"), case["cells"])
     assert path.read_text() == before
+
+
+# ---------------------------------------------------------------------------
+# Three-state and flip-flop cells
+# ---------------------------------------------------------------------------
+
+EBUFN = "sky130_fd_sc_hd__ebufn_2"
+
+
+@pytest.fixture
+def three_state():
+    return load("three_state.json")
+
+
+def disable_arc(cells):
+    return next(arc for arc in find(cells, EBUFN, "Z")["timing"]
+                if arc["timing_type"] == "three_state_disable")
+
+
+def opensta_cell_report(tmp_path, path, cell):
+    """OpenSTA's complaints about a Liberty file, and its report of one cell."""
+    sta = tool("sta")
+    script = tmp_path / "report.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell [get_lib_cells */{cell}]\n")
+    run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    lines = (run.stdout + run.stderr).splitlines()
+    problems = [line for line in lines if "Warning" in line or "Error" in line]
+    if run.returncode != 0:
+        problems.append(f"sta exit status {run.returncode}")
+    return problems, [line.strip() for line in lines]
+
+
+def assert_same_table(table, given, kind, variables):
+    assert table.variables == variables
+    assert table.index_1.tolist() == pytest.approx(given["index_1"], rel=1e-7)
+    if "index_2" in given:
+        assert table.index_2.tolist() == pytest.approx(given["index_2"], rel=1e-7)
+        assert table.values.tolist() == [pytest.approx(row, rel=1e-7) for row in given[kind]]
+    else:
+        assert table.order == 1
+        assert table.values.tolist() == pytest.approx(given[kind], rel=1e-7)
+
+
+def test_disable_transitions_are_written_as_scalar_zero(tmp_path, three_state):
+    path = writer.write_library(tmp_path / "three_state.lib", corner(three_state["corner"]),
+                                three_state["cells"])
+    text = path.read_text()
+    for kind in ("rise_transition", "fall_transition"):
+        assert text.count(f'{kind} ("scalar") {{') == 1
+    assert 'lu_table_template ("scalar")' not in text
+
+    library = reader.read_liberty(path, cache_dir=tmp_path / "cache")
+    given = disable_arc(three_state["cells"])
+    [read] = [arc for arc in reader.timing_tables(library, EBUFN, "Z")
+              if arc["timing_type"] == "three_state_disable"]
+    assert (read["related_pin"], read["timing_sense"]) == ("TE_B", "positive_unate")
+    assert sorted(read["tables"]) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    for kind in ("rise_transition", "fall_transition"):
+        assert read["tables"][kind].order == 0
+        assert read["tables"][kind].lookup() == 0.0
+    for kind in ("cell_rise", "cell_fall"):
+        assert_same_table(read["tables"][kind], given, kind,
+                          ("input_net_transition", "total_output_net_capacitance"))
+
+
+def test_opensta_reads_the_disable_arc(tmp_path, three_state):
+    path = writer.write_library(tmp_path / "three_state.lib", corner(three_state["corner"]),
+                                three_state["cells"])
+    problems, lines = opensta_cell_report(tmp_path, path, EBUFN)
+    assert problems == []
+    assert any(line.startswith("Z tristate enable=!TE_B function=A") for line in lines)
+    disable = lines.index("tristate disable")
+    assert lines[disable - 1] == "TE_B -> Z"
+    assert sorted(lines[disable + 1:disable + 3]) == ["^ -> 0Z", "^ -> 1Z"]
+
+
+@pytest.mark.parametrize("value", [0, 0.0])
+def test_disable_transition_of_zero_is_written(tmp_path, three_state, value):
+    arc = disable_arc(three_state["cells"])
+    arc["rise_transition"] = arc["fall_transition"] = value
+    path = writer.write_library(tmp_path / "zero.lib", corner("tt_025C_1v80"), three_state["cells"])
+    assert path.read_text().count('values ("0.0");') == 2
+
+
+@pytest.mark.parametrize("kind", ["rise_transition", "fall_transition"])
+@pytest.mark.parametrize("value", [1e-12, -1e-12, 0.0254, True, False, "0", None, [[0.0]]])
+def test_disable_transition_other_than_zero_fails(tmp_path, three_state, kind, value):
+    disable_arc(three_state["cells"])[kind] = value
+    write_bad(tmp_path, three_state["cells"],
+              rf"cell {EBUFN} pin Z timing 3 \(from TE_B\) table {kind}: a disable arc's "
+              r"transition is the scalar 0, not ")
+
+
+def test_disable_arc_without_transition_fails(tmp_path, three_state):
+    del disable_arc(three_state["cells"])["fall_transition"]
+    write_bad(tmp_path, three_state["cells"],
+              rf"cell {EBUFN} pin Z timing 3 \(from TE_B\): missing table fall_transition")
+
+
+def test_enable_arc_transition_is_no_scalar_zero(tmp_path, three_state):
+    enable = next(arc for arc in find(three_state["cells"], EBUFN, "Z")["timing"]
+                  if arc["timing_type"] == "three_state_enable")
+    enable["rise_transition"] = 0
+    write_bad(tmp_path, three_state["cells"],
+              rf"cell {EBUFN} pin Z timing 2 \(from TE_B\) table rise_transition: values have "
+              r"shape \(\), the index needs \(3, 4\)")
+
+
+def test_flip_flop_and_three_state_cells_read_back(tmp_path, case, three_state):
+    flop = next(cell for cell in case["cells"] if cell["name"] == DFXTP)
+    find([flop], DFXTP, "D")["clock"] = False
+    cells = [flop] + three_state["cells"]
+    path = writer.write_library(tmp_path / "both.lib", corner("tt_025C_1v80"), cells)
+    library = reader.read_liberty(path, cache_dir=tmp_path / "cache")
+    assert reader.cell_names(library) == [DFXTP, EBUFN]
+
+    # ff group and clock pin
+    assert reader.cell_ff(library, DFXTP) == {"state": "IQ", "state_inverted": "IQ_N",
+                                              "clocked_on": "CLK", "next_state": "D"}
+    assert reader.cell_ff(library, EBUFN) is None
+    assert reader.find_pin(library, DFXTP, "CLK")["clock"] == "true"
+    assert reader.find_pin(library, DFXTP, "D")["clock"] == "false"
+    assert "clock" not in reader.find_pin(library, DFXTP, "Q")
+
+    # three-state output and its capacitance
+    output = next(pin for pin in reader.cell_pins(library, EBUFN) if pin["name"] == "Z")
+    given = find(three_state["cells"], EBUFN, "Z")
+    assert (output["function"], output["three_state"]) == ("(A)", "(TE_B)")
+    assert output["capacitance"] == pytest.approx(given["capacitance"], rel=1e-7)
+    assert output["max_capacitance"] == pytest.approx(given["max_capacitance"], rel=1e-7)
+
+    # setup, hold and pulse width tables
+    variables = {2: ("related_pin_transition", "constrained_pin_transition"),
+                 1: ("related_pin_transition",)}
+    count = 0
+    for pin, expected in (("D", ["setup_rising", "hold_rising"]), ("CLK", ["min_pulse_width"])):
+        arcs = reader.timing_tables(library, DFXTP, pin)
+        given_arcs = find([flop], DFXTP, pin)["timing"]
+        assert [arc["timing_type"] for arc in arcs] == expected
+        for read, given in zip(arcs, given_arcs):
+            assert (read["related_pin"], read["timing_sense"]) == ("CLK", None)
+            assert sorted(read["tables"]) == ["fall_constraint", "rise_constraint"]
+            order = 2 if "index_2" in given else 1
+            for kind in ("rise_constraint", "fall_constraint"):
+                table = read["tables"][kind]
+                assert table.order == order
+                if order == 2:
+                    assert table.values.shape == (3, 3)
+                assert_same_table(table, given, kind, variables[order])
+                count += 1
+    assert count == 6
+
+    problems, lines = opensta_cell_report(tmp_path, path, DFXTP)
+    assert problems == []
+    for role in ("width", "setup", "hold", "Reg Clk to Q"):
+        assert role in lines

@@ -24,7 +24,8 @@ OUTPUTS = {"COUT": "(A&B) | (A&CIN) | (B&CIN)", "SUM": "(A^B)^CIN"}
 def sweep(outputs):
     spec = {"cell": FA, "inputs": ["A", "B", "CIN"],
             "outputs": [{"name": name, "function": OUTPUTS[name]} for name in outputs],
-            "grids": {(pin, name): ([100 * PS], [5e-15])
+            "ff": None,
+            "grids": {(pin, name, "combinational"): ([100 * PS], [5e-15])
                       for pin in ("A", "B", "CIN") for name in outputs}}
     return spec
 

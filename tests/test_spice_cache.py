@@ -118,6 +118,26 @@ def test_deck_digest_follows_deck_text(included):
     assert first != second
 
 
+def test_deck_digest_names_an_include_by_its_content_only(tmp_path):
+    first, second = tmp_path / "a" / "models.spice", tmp_path / "b" / "models.spice"
+    for path in (first, second):
+        path.parent.mkdir()
+        path.write_text("* models\n.param width=1\n")
+    digest = cache_module.deck_digest(f"* deck\n.include {first}\nr1 a 0 1k\n")
+    assert cache_module.deck_digest(f"* deck\n.include {second}\nr1 a 0 1k\n") == digest
+
+    second.write_text("* models\n.param width=2\n")
+    assert cache_module.deck_digest(f"* deck\n.include {second}\nr1 a 0 1k\n") != digest
+
+
+def test_deck_digest_keeps_the_section_of_a_library(tmp_path):
+    library = tmp_path / "sections.lib.spice"
+    library.write_text("* sections\n.lib tt\n.param corner=1\n.endl tt\n"
+                       ".lib ss\n.param corner=2\n.endl ss\n")
+    assert cache_module.deck_digest(f".lib {library} tt\n") != \
+        cache_module.deck_digest(f".lib {library} ss\n")
+
+
 def test_file_digest_of_missing_include_fails(tmp_path):
     outer = tmp_path / "outer.spice"
     outer.write_text("* outer\n.include gone.spice\n")

@@ -2,8 +2,11 @@
 # capacitance.py  Input pin capacitance by charge over swing
 # ---------------------------------------------------------------------------
 
+import itertools
+from dataclasses import replace
+
 from jiload.characterize import deck as deck_module
-from jiload.characterize.function import output_direction
+from jiload.characterize.function import Function, FunctionError, output_direction
 from jiload.spice import pool
 
 # the input edge of the measurement, and the time left after it for the cell to settle
@@ -13,21 +16,51 @@ STEP = 1e-12
 
 
 def points(cell_sweep, load):
-    """Rising and falling edges of each input, in every state that sensitises one of its arcs."""
+    """Rising and falling edges of each input, in every state that sensitises one of its
+    arcs, or in every state of the other inputs for a pin that has none (a data input)."""
     found = []
-    for arc_sweep in cell_sweep.arcs:
-        arc = arc_sweep.arc
-        for state_index, state in enumerate(arc.states):
+    for pin in cell_sweep.inputs:
+        states = list(dict.fromkeys(state for arc_sweep in cell_sweep.arcs
+                                    if arc_sweep.arc.related_pin == pin
+                                    for state in arc_sweep.arc.states))
+        if not states:
+            others = [other for other in cell_sweep.inputs if other != pin]
+            states = [tuple(zip(others, levels))
+                      for levels in itertools.product((0, 1), repeat=len(others))]
+        for state in states:
             for input_edge in ("rise", "fall"):
-                found.append(point(cell_sweep, arc.related_pin, dict(state), input_edge, load,
-                                   tag=(cell_sweep.cell, arc.related_pin, state, input_edge),
-                                   output=arc.output,
-                                   output_edge=output_direction(input_edge,
-                                                                arc.senses[state_index])))
+                found.append(point(cell_sweep, pin, dict(state), input_edge, load,
+                                   tag=(cell_sweep.cell, pin, state, input_edge)))
     return found
 
 
-def point(cell_sweep, pin, state, input_edge, load, tag, output=None, output_edge=None):
+def output_points(cell_sweep, deck_text, pin, states):
+    """A three-state output driven by a ramp with its driver off, in each of states (the
+    levels of every input that disable it); deck_text has the output as a source."""
+    inputs = list(cell_sweep.inputs) + [pin]
+    driven = replace(cell_sweep, deck=deck_text, inputs=inputs, outputs=[], three_state=[],
+                     held=[])
+    return [point(driven, pin, dict(levels), input_edge, 0.0,
+                  tag=(cell_sweep.cell, pin, levels, input_edge))
+            for levels in states for input_edge in ("rise", "fall")]
+
+
+def disabling_states(inputs, three_state):
+    """Every state of the inputs in which the three_state function holds."""
+    disabled = Function(three_state)
+    unknown = sorted(set(disabled.pins) - set(inputs))
+    if unknown:
+        raise FunctionError(f"three_state {three_state!r} names {', '.join(unknown)}, which are "
+                            "not input pins")
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(inputs)):
+        state = dict(zip(inputs, levels))
+        if disabled(**{name: state[name] for name in disabled.pins}):
+            states.append(tuple(sorted(state.items())))
+    return states
+
+
+def point(cell_sweep, pin, state, input_edge, load, tag):
     vdd = cell_sweep.vdd
     ramp = deck_module.ramp_time(SLEW)
     alters = []
@@ -39,12 +72,20 @@ def point(cell_sweep, pin, state, input_edge, load, tag, output=None, output_edg
         alters.append(deck_module.source_alter(other, start, end, ramp))
     for name in cell_sweep.outputs:
         alters.append(deck_module.load_alter(name, load))
+    # an output that the edge enables starts at the rail it leaves, as in its arc
+    enabled = {}
+    if cell_sweep.three_state:
+        key = tuple(sorted(state.items()))
+        for output, sense in cell_sweep.sensitised(pin, key, input_edge).items():
+            if output in cell_sweep.three_state and \
+                    cell_sweep.timing_type(pin, key, input_edge) == "three_state_enable":
+                rising = output_direction(input_edge, sense) == "rise"
+                enabled[output] = 0.0 if rising else vdd
+    for name in cell_sweep.held:
+        alters += deck_module.hold_alters(name, enabled.get(name), deck_module.RELEASE)
     stop = deck_module.START + ramp + SETTLE
     options = {"current": f"{deck_module.source(pin)}#branch",
                "from": 0.0, "to": stop, "vdd": vdd}
-    if output is not None:
-        options["output"] = deck_module.node(output)
-        options["output_edge"] = output_edge
     return pool.Point(alters=alters, stop=stop, step=STEP, measure="charge", options=options,
                       tag=tag)
 

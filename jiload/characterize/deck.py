@@ -14,6 +14,12 @@ THRESHOLDS = {"delay_in": 0.5, "delay_out": 0.5, "slew_low": 0.2, "slew_high": 0
 # input ramps start after the operating point has settled
 START = 50e-12
 
+# An output can be held at a level through a switch. A three-state output is held at a
+# rail until just before the input ramp, because a disabled output keeps whatever level
+# the operating point gives it, and a flip-flop's output until its preset has settled.
+RELEASE = 20e-12
+HOLD_OPENING = 1e-12
+
 SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 
 
@@ -51,9 +57,9 @@ def number(value):
     return f"{float(value):.15g}"
 
 
-def source_alter(pin, start_level, end_level, ramp):
+def source_alter(pin, start_level, end_level, ramp, start=START):
     """alter command that gives an input its ramp from start_level to end_level."""
-    points = [0.0, start_level, START, start_level, START + ramp, end_level]
+    points = [0.0, start_level, start, start_level, start + ramp, end_level]
     return f"alter @{source(pin)}[pwl] = [ {' '.join(number(value) for value in points)} ]"
 
 
@@ -61,12 +67,36 @@ def load_alter(pin, value):
     return f"alter c_{pin.lower()} = {number(value)}"
 
 
+def pwl_alter(pin, points):
+    """alter command that gives an input a waveform of (time, level) corners."""
+    values = " ".join(number(value) for point in points for value in point)
+    return f"alter @{source(pin)}[pwl] = [ {values} ]"
+
+
+def hold_alters(pin, level, release, close=0.0):
+    """Holds an output at level from close until release, or leaves it free (level None).
+
+    With close at zero the hold is on in the operating point already.
+    """
+    if level is None:
+        control = [(0.0, 0.0), (1.0, 0.0)]
+        level = 0.0
+    elif close > 0.0:
+        control = [(0.0, 0.0), (close, 0.0), (close + HOLD_OPENING, 1.0), (release, 1.0),
+                   (release + HOLD_OPENING, 0.0)]
+    else:
+        control = [(0.0, 1.0), (release, 1.0), (release + HOLD_OPENING, 0.0)]
+    corners = " ".join(f"{number(moment)} {number(value)}" for moment, value in control)
+    return [f"alter @v_pre_{pin.lower()}[pwl] = [ 0 {number(level)} 1 {number(level)} ]",
+            f"alter @v_hold_{pin.lower()}[pwl] = [ {corners} ]"]
+
+
 def ramp_time(slew):
     """Full 0 to 100% time of a straight ramp whose threshold-to-threshold time is slew."""
     return slew / (THRESHOLDS["slew_high"] - THRESHOLDS["slew_low"]) / THRESHOLDS["slew_derate"]
 
 
-def render(cell, netlist, models, corner, inputs, outputs):
+def render(cell, netlist, models, corner, inputs, outputs, held=()):
     ports = subckt_ports(netlist, cell)
     known = set(inputs) | set(outputs) | set(SUPPLY_NODES)
     stray = [port for port in ports if port not in known]
@@ -85,6 +115,16 @@ def render(cell, netlist, models, corner, inputs, outputs):
     for pin in outputs:
         parameters.append(f".param {load_parameter(pin)}=1e-15")
         loads.append(f"c_{pin.lower()} {node(pin)} 0 {{{load_parameter(pin)}}}")
+    holds = []
+    for pin in held:
+        if pin not in outputs:
+            raise DeckError(f"{cell} held pin {pin} is not an output of the deck")
+        name = pin.lower()
+        holds += [f"v_pre_{name} n_pre_{name} 0 pwl(0 0 1 0)",
+                  f"v_hold_{name} n_hold_{name} 0 pwl(0 0 1 0)",
+                  f"s_hold_{name} {node(pin)} n_pre_{name} n_hold_{name} 0 jiload_hold"]
+    if holds:
+        holds.append(".model jiload_hold sw vt=0.5 vh=0.1 ron=1 roff=1e12")
     nodes = [SUPPLY_NODES.get(port) or node(port) for port in ports]
 
     template = Template(resources.files("jiload.spice").joinpath("decks/cell.sp").read_text())
@@ -92,4 +132,5 @@ def render(cell, netlist, models, corner, inputs, outputs):
         cell=cell, models=Path(models).resolve(), netlist=Path(netlist).resolve(),
         temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", t0=f"{START:g}", ramp="100e-12",
         parameters="\n".join(parameters), sources="\n".join(sources),
-        nodes=" ".join(nodes), loads="\n".join(loads))
+        nodes=" ".join(nodes), loads="\n".join(loads),
+        holds="\n".join(holds) or "* none")

@@ -117,7 +117,7 @@ def _value(figures, figure, side, output):
     return float(value)
 
 
-def compare(coarse, fine_result):
+def compare(coarse, fine_result, figures=None):
     """Largest error of delay and slew between two results as a share of the limit.
 
     Each result is {"delay": s, "slew": s, ...} or {output: {"delay": s, "slew": s, ...}}.
@@ -133,7 +133,7 @@ def compare(coarse, fine_result):
                              f"result has {names(fine_outputs)}")
     worst = None
     for output in sorted(coarse_outputs, key=lambda name: "" if name is None else name):
-        for figure in FIGURES:
+        for figure in figures or FIGURES:
             coarse_value = _value(coarse_outputs[output], figure, "coarse", output)
             fine_value = _value(fine_outputs[output], figure, "fine", output)
             bound = limit(fine_value)

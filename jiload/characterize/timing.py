@@ -12,10 +12,34 @@ from jiload.spice import pool
 EDGES = ("rise", "fall")
 KINDS = ("delay", "slew")
 
+# three-state arcs by the word that names them
+THREE_STATE = {"three_state_enable": "enable", "three_state_disable": "disable"}
+
 # transient settings, by input ramp and load
 SETTLE_SHARE = 0.02
 STOP_BASE = 2e-9
 STOP_PER_FARAD = 40e-12 / 1e-15
+
+# disable: share of the enabled driver current at which the output counts as released,
+# and a hold release time past every stop
+RELEASE_SHARE = 0.1
+RELEASE_NEVER = 1.0
+
+# clock to output: the preset pulse (fast edges), the data move after it, and the
+# measured edge, before which the output is released from its hold. The data settles a
+# nanosecond before the edge, because the flip-flop's delay still shortens by 0.2 ps
+# (of 272 ps) between data that moved 0.7 and 1 ns before the edge.
+PRESET_SLEW = 10e-12
+PRESET_EDGE = 20e-12
+PRESET_FALL = 400e-12
+PRESET_DATA = 450e-12
+CLOCKED_START = 1.5e-9
+PRESET_LEAD = 20e-12
+
+# enable: the output floats in the operating point, is held at the rail it leaves from
+# ENABLE_HOLD until RELEASE before the input ramp, which starts at ENABLE_START
+ENABLE_HOLD = 100e-12
+ENABLE_START = 1.1e-9
 
 
 @dataclass
@@ -43,7 +67,14 @@ class ArcSweep:
     @property
     def name(self):
         name = f"{self.arc.related_pin}->{self.arc.output}"
+        if self.arc.timing_type in THREE_STATE:
+            return f"{name} {THREE_STATE[self.arc.timing_type]}"
         return f"{name} {self.arc.sense}" if self.split else name
+
+    @property
+    def kinds(self):
+        """Figures that the arc's tables hold; a disabled output makes no edge to time."""
+        return ("delay",) if self.arc.timing_type == "three_state_disable" else KINDS
 
     @property
     def worst_centre_error(self):
@@ -56,7 +87,7 @@ class ArcSweep:
     def candidates(self, output_edge):
         found = []
         for state_index, sense in enumerate(self.arc.senses):
-            for input_edge in EDGES:
+            for input_edge in self.arc.input_edges:
                 if output_direction(input_edge, sense) == output_edge:
                     found.append((state_index, input_edge))
         return found
@@ -122,7 +153,7 @@ class ArcSweep:
         load = refine.centre(self.index_load[j:j + 2])
         worst = 0.0
         for output_edge in EDGES:
-            for kind in KINDS:
+            for kind in self.kinds:
                 def table(s, l, output_edge=output_edge, kind=kind):
                     return self.figure(output_edge, kind, s, l)
                 error = refine.centre_error(self.index_slew, self.index_load, i, j, table,
@@ -133,7 +164,7 @@ class ArcSweep:
     def axis_errors(self, i, j):
         worst = {"slew": 0.0, "load": 0.0}
         for output_edge in EDGES:
-            for kind in KINDS:
+            for kind in self.kinds:
                 def table(s, l, output_edge=output_edge, kind=kind):
                     return self.figure(output_edge, kind, s, l)
                 errors = refine.axis_errors(self.index_slew, self.index_load, i, j, table, table)
@@ -157,19 +188,37 @@ class CellSweep:
     outputs: list
     vdd: float
     arcs: list
+    three_state: list = field(default_factory=list)
+    held: list = field(default_factory=list)      # outputs with a hold switch in the deck
+    three_state_functions: dict = None
+    output_deck: str = None       # three-state outputs driven as sources, driver off
+    flop: object = None           # the constraint runs of a flip-flop
+    constraint_grids: dict = None
 
     @property
     def failed(self):
         return any(arc.failures for arc in self.arcs)
 
-    def sensitised(self, pin, state):
-        """Outputs that follow pin in a side state, each with its sense."""
+    def sensitised(self, pin, state, input_edge=None):
+        """Outputs that follow an edge of pin in a side state, each with its sense."""
         found = {}
         for arc_sweep in self.arcs:
             arc = arc_sweep.arc
+            if input_edge is not None and input_edge not in arc.input_edges:
+                continue
             if arc.related_pin == pin and state in arc.states:
                 found[arc.output] = arc.senses[arc.states.index(state)]
         return found
+
+    def timing_type(self, pin, state, input_edge):
+        """The kind of arc that an edge of pin times; one transient serves one kind."""
+        kinds = {arc_sweep.arc.timing_type for arc_sweep in self.arcs
+                 if arc_sweep.arc.related_pin == pin and state in arc_sweep.arc.states
+                 and input_edge in arc_sweep.arc.input_edges}
+        if len(kinds) != 1:
+            raise ValueError(f"{self.cell}: {pin} {input_edge} in side state {dict(state)} times "
+                             f"{', '.join(sorted(kinds)) or 'no arc'}")
+        return kinds.pop()
 
 
 # ---------------------------------------------------------------------------
@@ -186,6 +235,9 @@ def point_for(cell_sweep, point_key):
     vdd = cell_sweep.vdd
     ramp = deck_module.ramp_time(slew)
     levels = dict(state)
+    timing_type = cell_sweep.timing_type(pin, state, input_edge)
+    if timing_type == "rising_edge":
+        return clocked_point(cell_sweep, point_key)
     alters = []
     for other in cell_sweep.inputs:
         if other == pin:
@@ -196,21 +248,41 @@ def point_for(cell_sweep, point_key):
     for output in cell_sweep.outputs:
         alters.append(deck_module.load_alter(output, load))
 
+    sensitised = sorted(cell_sweep.sensitised(pin, state, input_edge).items())
+    if not sensitised:
+        raise ValueError(f"{cell_sweep.cell}: {pin} in side state {levels} moves no output")
+    if timing_type == "three_state_disable":
+        return release_point(cell_sweep, point_key, alters, sensitised)
+
+    # An output being enabled floats in the operating point, as a disabled output does,
+    # and is then held at the rail it leaves until just before the input ramp.
+    start, close = deck_module.START, 0.0
+    if timing_type == "three_state_enable":
+        start, close = ENABLE_START, ENABLE_HOLD
+        alters = [deck_module.source_alter(pin, *alter_levels(input_edge, vdd), ramp, start)
+                  if text.startswith(f"alter @{deck_module.source(pin)}[") else text
+                  for text in alters]
+    holds = {output: None for output in cell_sweep.held}
     sinks, conditions = [], []
-    for output, sense in sorted(cell_sweep.sensitised(pin, state).items()):
+    for output, sense in sensitised:
         direction = output_direction(input_edge, sense)
         node = deck_module.node(output)
         sinks.append({"output": output, "node": node, "direction": direction})
+        if timing_type == "three_state_enable":
+            holds[output] = 0.0 if direction == "rise" else vdd
         if direction == "rise":
             conditions.append(f"v({node}) gt {(1 - SETTLE_SHARE) * vdd:.6g}")
         else:
             conditions.append(f"v({node}) lt {SETTLE_SHARE * vdd:.6g}")
-    if not sinks:
-        raise ValueError(f"{cell_sweep.cell}: {pin} in side state {levels} moves no output")
+    for output, level in holds.items():
+        alters += deck_module.hold_alters(output, level, start - deck_module.START
+                                          + deck_module.RELEASE, close)
+    if timing_type == "three_state_enable":
+        conditions.insert(0, f"time gt {start:.6g}")
 
     options = {"source": deck_module.node(pin), "source_direction": input_edge, "vdd": vdd,
-               "sinks": sinks, "thresholds": deck_module.THRESHOLDS, "start": deck_module.START}
-    stop = deck_module.START + ramp + STOP_BASE + STOP_PER_FARAD * load
+               "sinks": sinks, "thresholds": deck_module.THRESHOLDS, "start": start}
+    stop = start + ramp + STOP_BASE + STOP_PER_FARAD * load
     # a stop command with several conditions stops once all of them hold
     return pool.Point(alters=alters, stop=stop, step=step_check.time_step(ramp, load),
                       measure="edges",
@@ -218,10 +290,93 @@ def point_for(cell_sweep, point_key):
                       stop_when=" when ".join(conditions))
 
 
+def release_point(cell_sweep, point_key, alters, sensitised):
+    """Disable: the output is held at half the supply, and the delay runs from the input's
+    threshold until the driver's current into the hold has fallen to a tenth.
+
+    The load cannot move the output while it is held, so the figure is the driver's own.
+    """
+    pin, state, input_edge, slew, load = point_key
+    vdd = cell_sweep.vdd
+    ramp = deck_module.ramp_time(slew)
+    (output, sense), = sensitised
+    for other in cell_sweep.held:
+        level = 0.5 * vdd if other == output else None
+        release = RELEASE_NEVER if other == output else deck_module.RELEASE
+        alters = alters + deck_module.hold_alters(other, level, release)
+    options = {"source": deck_module.node(pin), "source_direction": input_edge, "vdd": vdd,
+               "current": f"v_pre_{output.lower()}#branch", "output": output,
+               "thresholds": deck_module.THRESHOLDS, "start": deck_module.START,
+               "share": RELEASE_SHARE}
+    # The held output takes no charge from its load, so every load of a slew gives the
+    # same transient, and the points of one slew are made equal for the pool to share.
+    alters = [text for text in alters if not text.startswith("alter c_")]
+    alters += [deck_module.load_alter(name, 0.0) for name in cell_sweep.outputs]
+    stop = deck_module.START + ramp + STOP_BASE
+    return pool.Point(alters=alters, stop=stop, step=step_check.time_step(ramp, 0.0),
+                      measure="release", options=options, tag=point_key)
+
+
+def alter_levels(input_edge, vdd):
+    return (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+
+
+def clocked_point(cell_sweep, point_key):
+    """Clock to output: a first clock pulse stores the other level, the data input then
+    moves to the state's level, and the measured edge follows.
+
+    The output is held at the stored level until just before the measured edge, because
+    at 162 fF it is still 10% off its rail 2.6 ns after the first pulse (cell_fall at
+    10 ps came out 8.6% fast with the output left to settle alone).
+    """
+    pin, state, input_edge, slew, load = point_key
+    vdd = cell_sweep.vdd
+    ramp = deck_module.ramp_time(slew)
+    start = CLOCKED_START
+    alters = [deck_module.pwl_alter(pin, preset_clock(vdd) + [(start, 0.0), (start + ramp, vdd)])]
+    for name, level in state:
+        alters.append(deck_module.pwl_alter(name, data_wave(vdd, level, PRESET_DATA)))
+    for output in cell_sweep.outputs:
+        alters.append(deck_module.load_alter(output, load))
+
+    sinks, conditions = [], [f"time gt {start:.6g}"]
+    for output, sense in sorted(cell_sweep.sensitised(pin, state, input_edge).items()):
+        direction = output_direction(input_edge, sense)
+        node = deck_module.node(output)
+        sinks.append({"output": output, "node": node, "direction": direction})
+        # the output waits at the preset's level, which the flip-flop drives too
+        if output in cell_sweep.held:
+            alters += deck_module.hold_alters(output, 0.0 if direction == "rise" else vdd,
+                                              start - PRESET_LEAD)
+        if direction == "rise":
+            conditions.append(f"v({node}) gt {(1 - SETTLE_SHARE) * vdd:.6g}")
+        else:
+            conditions.append(f"v({node}) lt {SETTLE_SHARE * vdd:.6g}")
+    options = {"source": deck_module.node(pin), "source_direction": input_edge, "vdd": vdd,
+               "sinks": sinks, "thresholds": deck_module.THRESHOLDS, "start": start}
+    stop = start + ramp + STOP_BASE + STOP_PER_FARAD * load
+    return pool.Point(alters=alters, stop=stop, step=step_check.time_step(ramp, load),
+                      measure="edges", options=options, tag=point_key,
+                      stop_when=" when ".join(conditions))
+
+
+def preset_clock(vdd):
+    """Corners of the clock pulse that stores the level opposite to the one measured."""
+    fast = deck_module.ramp_time(PRESET_SLEW)
+    return [(0.0, 0.0), (PRESET_EDGE, 0.0), (PRESET_EDGE + fast, vdd),
+            (PRESET_FALL, vdd), (PRESET_FALL + fast, 0.0)]
+
+
+def data_wave(vdd, level, moment):
+    """A data input at the other level for the preset edge, moving to level at moment."""
+    fast = deck_module.ramp_time(PRESET_SLEW)
+    return [(0.0, vdd * (1 - level)), (moment, vdd * (1 - level)), (moment + fast, vdd * level)]
+
+
 def describe(cell_sweep, point_key):
     pin, state, input_edge, slew, load = point_key
     state_text = ", ".join(f"{name}={level}" for name, level in state) or "none"
-    outputs = ", ".join(sorted(cell_sweep.sensitised(pin, state)))
+    outputs = ", ".join(sorted(cell_sweep.sensitised(pin, state, input_edge)))
     return (f"{cell_sweep.cell} {pin}->{outputs} input {input_edge} side state {state_text} "
             f"slew {slew * 1e9:.6g} ns load {load * 1e12:.6g} pF")
 
@@ -337,6 +492,8 @@ def tables(arc_sweep):
     names = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
              ("rise", "slew"): "rise_transition", ("fall", "slew"): "fall_transition"}
     for (output_edge, kind), name in names.items():
+        if kind not in arc_sweep.kinds:
+            continue
         result[name] = [[arc_sweep.figure(output_edge, kind, slew, load)
                          for load in arc_sweep.index_load] for slew in arc_sweep.index_slew]
     return result
@@ -366,6 +523,7 @@ def winners(arc_sweep):
         best, counts = arc_sweep.recorded(output_edge)
         state_index, input_edge = best
         record[f"{input_edge}->{output_edge}"] = {
+            "timing_type": arc_sweep.arc.timing_type,
             "state": dict(arc_sweep.arc.states[state_index]),
             "input_edge": input_edge,
             "output_edge": output_edge,

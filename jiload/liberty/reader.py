@@ -107,7 +107,7 @@ def _store_entry(entry, payload):
 # Library view
 # ---------------------------------------------------------------------------
 
-VIEW_VERSION = 3
+VIEW_VERSION = 4
 
 
 class LibraryView:
@@ -131,7 +131,7 @@ class LibraryView:
             for pin in pins[0] or ():
                 timing[pin["name"]] = _attempt(timing_tables, library, cell, pin["name"])
             self.cells[cell] = {"pins": pins, "pg_pins": _attempt(cell_pg_pins, library, cell),
-                                "timing": timing}
+                                "ff": _attempt(cell_ff, library, cell), "timing": timing}
 
     def part(self, key):
         return _result(self.parts[key])
@@ -446,6 +446,29 @@ def _range(group, key, where):
         raise LibertyError(f"{where}: attribute {key} ({values[0][0]}, {values[0][1]}) "
                            "is not two numbers, low then high")
     return low, high
+
+
+def cell_ff(library, cell):
+    """The ff group of a cell as a mapping, or None for a cell that holds no state."""
+    if isinstance(library, LibraryView):
+        flop = library.cell(cell, "ff")
+        return dict(flop) if flop else None
+    groups = find_cell(library, cell).get_groups("ff")
+    if not groups:
+        return None
+    where = f"cell {cell} ff"
+    if len(groups) > 1:
+        raise LibertyError(f"{where}: the cell has {len(groups)} ff groups")
+    group = groups[0]
+    if len(group.args) != 2:
+        raise LibertyError(f"{where}: the group names {len(group.args)} variables, not two")
+    flop = {"state": str(_text(group.args[0])), "state_inverted": str(_text(group.args[1]))}
+    for key in ("clocked_on", "next_state"):
+        flop[key] = str(_attribute(group, key, where))
+    for key in ("clear", "preset"):
+        if key in group:
+            raise LibertyError(f"{where}: {key} is not supported")
+    return flop
 
 
 def cell_pg_pins(library, cell):

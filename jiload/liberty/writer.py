@@ -17,6 +17,7 @@ DIGITS = 7
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+TRANSITIONS = ("rise_transition", "fall_transition")
 
 # timing type              tables it must carry
 REQUIRED_TABLES = {
@@ -146,6 +147,8 @@ def write_library(path, corner, cells, name=None, command="jiload lib", wire_loa
         for pin in cell["pins"]:
             for arc in pin.get("timing", ()):
                 for table in arc["tables"].values():
+                    if table["template"] == "scalar":
+                        continue
                     templates.setdefault(table["template"], table["variables"] + (table["sizes"],))
 
     out = _Lines()
@@ -335,7 +338,7 @@ def _pin(out, pin, supplies):
 
 def _table(out, kind, table):
     out.open(f"{kind} ({_quote(table['template'])})")
-    for number, axis in enumerate(table["axes"], 1):
+    for number, axis in enumerate(table.get("axes", ()), 1):
         out.add(f"index_{number} ({_quote(', '.join(format_numbers(axis)))});")
 
     rows = table["rows"]
@@ -511,6 +514,12 @@ def _check_wire_load(group):
 
 def _check_table(arc, table, kind, where):
     source = arc[table]
+    if arc["timing_type"] == "three_state_disable" and table in TRANSITIONS:
+        # a disabled output makes no edge, so its transition is the scalar zero
+        if isinstance(source, bool) or source != 0:
+            raise WriterError(f"{where}: a disable arc's transition is the scalar 0, "
+                              f"not {source!r}")
+        return {"template": "scalar", "rows": [[0.0]]}
     if isinstance(source, dict):
         _known(source, TABLE_KEYS, where)
         values = _require(source, "values", where)

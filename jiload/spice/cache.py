@@ -39,12 +39,19 @@ def file_digest(path, _seen=None):
 
 
 def deck_digest(deck_text):
-    digest = hashlib.sha256(deck_text.encode())
+    """SHA-256 of a deck in which each included file stands as the digest of its content.
+
+    A path never enters the key, so a copy of the project in another folder, or an
+    include written to another folder, finds the same entries.
+    """
+    digest = hashlib.sha256()
     seen = set()
     for line in deck_text.splitlines():
         included = _included(line)
         if included:
-            digest.update(file_digest(included, seen).encode())
+            # the section name of a .lib line stays in the key
+            line = line.replace(included, f"sha256:{file_digest(included, seen)}", 1)
+        digest.update(line.encode() + b"\n")
     return digest.hexdigest()
 
 

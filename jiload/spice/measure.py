@@ -19,6 +19,9 @@ class NotSettled(MeasureError):
 # bisections of a crossing inside its sample interval, past double precision of the time
 BISECTIONS = 64
 
+# least driver current that a disable measurement can follow
+RELEASE_FLOOR = 1e-6
+
 
 def crossing(time, voltage, level, direction, after=None):
     """Time of the first crossing of level in direction ('rise' or 'fall')."""
@@ -125,6 +128,16 @@ def opposite(direction):
     return "fall" if direction == "rise" else "rise"
 
 
+def _resting(time, output, vdd, direction, moment, what, otherwise):
+    """The output must rest within 10% of the rail it leaves before moment."""
+    rest_level = 0.0 if direction == "rise" else vdd
+    before = output[time <= moment]
+    if before.size == 0:
+        raise MeasureError(f"no samples before {what}")
+    if abs(before[-1] - rest_level) > 0.1 * vdd:
+        raise MeasureError(f"output rests at {before[-1]:.3f} V before {what}, {otherwise}")
+
+
 def edge(time, source, sink, vdd, source_direction, sink_direction, thresholds, start):
     """Delay from source to sink and the sink's slew, for one switching edge.
 
@@ -132,13 +145,8 @@ def edge(time, source, sink, vdd, source_direction, sink_direction, thresholds, 
     The sink must rest at its starting rail before start and cross every threshold once
     after it, so a glitch or an edge that never comes is an error and never a value.
     """
-    rest_level = 0.0 if sink_direction == "rise" else vdd
-    before = sink[time <= start]
-    if before.size == 0:
-        raise MeasureError("no samples before the input edge")
-    if abs(before[-1] - rest_level) > 0.1 * vdd:
-        raise MeasureError(f"output rests at {before[-1]:.3f} V before the edge, "
-                           f"not at the {'low' if sink_direction == 'rise' else 'high'} rail")
+    _resting(time, sink, vdd, sink_direction, start, "the input edge",
+             f"not at the {'low' if sink_direction == 'rise' else 'high'} rail")
 
     source_time = crossing(time, source, thresholds["delay_in"] * vdd, source_direction, after=start)
     if source_time is None:
@@ -171,6 +179,54 @@ def edge(time, source, sink, vdd, source_direction, sink_direction, thresholds, 
     slew_derate = thresholds.get("slew_derate", 1.0)
     return {"delay": sink_time - source_time, "slew": (second - first) * slew_derate,
             "sink_time": sink_time}
+
+
+def release(time, source, current, vdd, source_direction, threshold, start, share):
+    """Delay from the input's threshold until an output current has fallen for the last
+    time to share of its level before the edge.
+
+    The current is taken in the sense it had before the edge, so that the charge the
+    input edge couples into the output, which flows the other way, counts as released.
+    """
+    before = current[time <= start]
+    if before.size == 0:
+        raise MeasureError("no samples before the input edge")
+    held = float(before[-1])
+    if abs(held) < RELEASE_FLOOR:
+        raise MeasureError(f"output current before the edge is {abs(held):.3g} A, so the "
+                           "driver holds nothing to release")
+    source_time = crossing(time, source, threshold * vdd, source_direction, after=start)
+    if source_time is None:
+        raise MeasureError("input never crosses its delay threshold")
+    signed = current * (1.0 if held > 0 else -1.0)
+    level = share * abs(held)
+    if signed[-1] > level:
+        raise NotSettled(f"output current ends at {signed[-1]:.3g} A, above {level:.3g} A")
+    hits = _hits(signed, level, "fall")
+    if hits.size == 0 or time[hits[-1] + 1] <= start:
+        raise MeasureError("output current never falls after the edge")
+    return {"delay": _linear(time, signed, hits[-1], level) - source_time}
+
+
+def capture(time, clock, output, vdd, direction, thresholds, after):
+    """Whether the output takes the stored level after a clock edge, and how late.
+
+    The output must rest at the other rail before the edge. It is captured when it
+    crosses its delay threshold once towards the stored level and never back; the delay
+    runs from the clock's rising threshold crossing.
+    """
+    _resting(time, output, vdd, direction, after, "the clock edge",
+             "so the preset did not store the other level")
+    clock_time = crossing(time, clock, thresholds["delay_in"] * vdd, "rise", after=after)
+    if clock_time is None:
+        raise MeasureError("clock never crosses its delay threshold")
+    middle = thresholds["delay_out"] * vdd
+    forward = count_crossings(time, output, middle, direction, after)
+    backward = count_crossings(time, output, middle, opposite(direction), after)
+    if forward == 1 and backward == 0:
+        return {"captured": True,
+                "delay": crossing(time, output, middle, direction, after=after) - clock_time}
+    return {"captured": False, "delay": None, "forward": forward, "backward": backward}
 
 
 def charge(time, current):

@@ -110,6 +110,16 @@ def _measure(point, session):
             except measure.MeasureError as error:
                 raise type(error)(f"output {sink['output']}: {error}") from None
         return result
+    if point.measure == "capture":
+        return measure.capture(session.vector("time"), session.vector(options["clock"]),
+                               session.vector(options["output"]), options["vdd"],
+                               options["direction"], options["thresholds"], options["after"])
+    if point.measure == "release":
+        result = measure.release(session.vector("time"), session.vector(options["source"]),
+                                 session.vector(options["current"]), options["vdd"],
+                                 options["source_direction"], options["thresholds"]["delay_in"],
+                                 options["start"], options["share"])
+        return {options["output"]: result}
     if point.measure == "charge":
         time_vector = session.vector("time")
         current = session.vector(options["current"])

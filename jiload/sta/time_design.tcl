@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# time_design.tcl  Time a mapped netlist against a virtual clock
+# time_design.tcl  Time a mapped netlist against its clock
 # ---------------------------------------------------------------------------
 
 # design
@@ -9,9 +9,13 @@ link_design @TOP@
 set_cmd_units -time ns -capacitance pF
 
 # constraints
-create_clock -name vclk -period 10
-set_input_delay  0     -clock vclk [all_inputs]
-set_output_delay 0     -clock vclk [all_outputs]
+# The clock is the design's port clk. It is ideal: no latency, and OpenSTA
+# gives each CLK pin a zero slew, so every CLK->Q arc is read at zero clock
+# transition. The zero input and output delays stand for registers on the
+# same clock just outside the ports.
+create_clock -name clk -period 10 [get_ports clk]
+set_input_delay  0     -clock clk [all_inputs -no_clocks]
+set_output_delay 0     -clock clk [all_outputs]
 set_load         0.005 [all_outputs]
 
 # reports

@@ -20,4 +20,7 @@ xdut ${nodes} ${cell}
 
 * loads
 ${loads}
+
+* output holds
+${holds}
 .end

@@ -1,9 +1,11 @@
 /* ---------------------------------------------------------------------------
- * mapcheck_inv_nand.lib  Inverter and NAND only
+ * mapcheck_inv_nand.lib  Inverter and NAND only, and the flip-flop
  * --------------------------------------------------------------------------- */
 
 /* The timing values are made up, of a plausible size, and come from no
- * characterisation. Every table is a constant 3 by 3 grid. */
+ * characterisation. Every table is a constant 3 by 3 grid. The flip-flop
+ * takes the registers of the design, so that what this case shows is how
+ * ABC fares with the logic, not that dfflibmap finds no flip-flop. */
 
 library (mapcheck_inv_nand) {
 
@@ -60,6 +62,13 @@ library (mapcheck_inv_nand) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.2, 1.0");
     index_2 ("0.001, 0.01, 0.05");
+  }
+
+  lu_table_template (constraint_3x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.2, 1.0");
+    index_2 ("0.01, 0.2, 1.0");
   }
 
   /* ------------------------------------------------------------------------
@@ -193,6 +202,99 @@ library (mapcheck_inv_nand) {
           values ("0.055, 0.055, 0.055", \
                   "0.055, 0.055, 0.055", \
                   "0.055, 0.055, 0.055");
+        }
+      }
+    }
+  }
+
+  /* ------------------------------------------------------------------------
+   * D flip-flop on the rising clock edge, no reset
+   * ------------------------------------------------------------------------ */
+  cell (sky130_fd_sc_hd__dfxtp_1) {
+    area : 20.0;
+
+    ff ("IQ", "IQ_N") {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+
+    pg_pin (VPWR) { pg_type : primary_power;  voltage_name : VPWR; }
+    pg_pin (VGND) { pg_type : primary_ground; voltage_name : VGND; }
+    pg_pin (VPB)  { pg_type : nwell;          voltage_name : VPB; }
+    pg_pin (VNB)  { pg_type : pwell;          voltage_name : VNB; }
+
+    pin (CLK) {
+      direction           : input;
+      clock               : true;
+      capacitance         : 0.0018;
+      related_power_pin   : VPWR;
+      related_ground_pin  : VGND;
+    }
+
+    pin (D) {
+      direction           : input;
+      capacitance         : 0.0017;
+      related_power_pin   : VPWR;
+      related_ground_pin  : VGND;
+      timing () {
+        related_pin    : "CLK";
+        timing_type    : setup_rising;
+        rise_constraint (constraint_3x3) {
+          values ("0.120, 0.120, 0.120", \
+                  "0.120, 0.120, 0.120", \
+                  "0.120, 0.120, 0.120");
+        }
+        fall_constraint (constraint_3x3) {
+          values ("0.150, 0.150, 0.150", \
+                  "0.150, 0.150, 0.150", \
+                  "0.150, 0.150, 0.150");
+        }
+      }
+      timing () {
+        related_pin    : "CLK";
+        timing_type    : hold_rising;
+        rise_constraint (constraint_3x3) {
+          values ("-0.040, -0.040, -0.040", \
+                  "-0.040, -0.040, -0.040", \
+                  "-0.040, -0.040, -0.040");
+        }
+        fall_constraint (constraint_3x3) {
+          values ("-0.060, -0.060, -0.060", \
+                  "-0.060, -0.060, -0.060", \
+                  "-0.060, -0.060, -0.060");
+        }
+      }
+    }
+
+    pin (Q) {
+      direction           : output;
+      function            : "IQ";
+      max_capacitance     : 0.15;
+      related_power_pin   : VPWR;
+      related_ground_pin  : VGND;
+      timing () {
+        related_pin    : "CLK";
+        timing_sense   : non_unate;
+        timing_type    : rising_edge;
+        cell_rise (delay_3x3) {
+          values ("0.300, 0.300, 0.300", \
+                  "0.300, 0.300, 0.300", \
+                  "0.300, 0.300, 0.300");
+        }
+        rise_transition (delay_3x3) {
+          values ("0.070, 0.070, 0.070", \
+                  "0.070, 0.070, 0.070", \
+                  "0.070, 0.070, 0.070");
+        }
+        cell_fall (delay_3x3) {
+          values ("0.280, 0.280, 0.280", \
+                  "0.280, 0.280, 0.280", \
+                  "0.280, 0.280, 0.280");
+        }
+        fall_transition (delay_3x3) {
+          values ("0.050, 0.050, 0.050", \
+                  "0.050, 0.050, 0.050", \
+                  "0.050, 0.050, 0.050");
         }
       }
     }

@@ -40,7 +40,7 @@ Each step writes one folder under `build/`, which is never committed.
 | `make lib` | `build/lib/jiload__CORNER.lib` with the wire_load groups `jiload_li1`, `jiload_met1` and `jiload_met2`, `states.json` and the characterisation report |
 | `make roundtrip` | `build/wireload/roundtrip.json`, the wire capacitance and Rpi of each group read back through OpenSTA and Jiload against `wireload.json` |
 | `make dcalc` | `build/dcalc/dcalc.md` and `parity.json`, Jiload's delay calculator against OpenSTA's `report_dcalc` on every arc of the kit's Liberty and of the project's, within 3% |
-| `make mapcheck` | `build/mapcheck/`, a design mapped by Yosys onto the written Liberty and timed by OpenSTA |
+| `make mapcheck` | `build/mapcheck/`, a registered design mapped by Yosys onto the written Liberty and timed by OpenSTA on its clock |
 | `make signoff` | `build/signoff/jiload/report.json` |
 | `make bench` | prints the throughput and overhead ratio of the worker pool on the kit grids and on a whole characterisation from a cold start, and the time of the delay calculator against OpenSTA on the placed designs |
 | `make publish` | copies the Liberty to `lib/` and the short reports to `reports/` |
