@@ -413,7 +413,7 @@ change.
        back through OpenSTA.
      - ``tests/test_wires.py``: a li1 ladder with its capacitance at the far
        end fails the playback on delay and slew, the location placement is
-       checked by hand on the recorded met1 20 um wire, and the met1 ladder
+       checked against a hand calculation on the recorded met1 20 um wire, and the met1 ladder
        is checked against a modal solution.
    * - Wire-load model (``jiload placement``, ``wireload``, ``roundtrip``).
        Two designs placed by OpenROAD, the fanout-length table, the

@@ -552,14 +552,14 @@ def test_release_without_an_input_edge_fails():
 
 
 # ---------------------------------------------------------------------------
-# Hand-written testbenches
+# Separate testbenches
 # ---------------------------------------------------------------------------
 
 # the decks hold the corner's supply and temperature, and these port orders
 PORTS = {DFF:   ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"],
          EBUFN: ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]}
 
-# transient of the hand-written runs
+# transient of the separate testbenches
 STEP = 1 * PS
 SETUP_STOP = 3.6 * NS
 DISABLE_STOP = 2.5 * NS
@@ -591,7 +591,7 @@ def bench(tmp_path_factory):
             "session": session}
 
 
-def hand_deck(name, bench, cell):
+def separate_deck(name, bench, cell):
     template = Template((CASES / name).read_text())
     return template.substitute(models=bench["models"], netlist=bench["netlists"][cell].resolve())
 
@@ -614,13 +614,13 @@ def serve(session, name, text, point):
 
 
 # ---------------------------------------------------------------------------
-# Setup against a hand-written testbench
+# Setup against a separate testbench
 # ---------------------------------------------------------------------------
 
-def hand_setup(bench):
+def separate_setup(bench):
     """Lead of the data at which the clock-to-Q delay reaches 1.1 times that of FAR_LEAD."""
     session = bench["session"]
-    session.load(hand_deck("dfxtp_1_setup.spice", bench, DFF))
+    session.load(separate_deck("dfxtp_1_setup.spice", bench, DFF))
     delays = {}
 
     def delay_at(lead):
@@ -677,26 +677,26 @@ def project_setup(bench):
     return found, reference["delay"], runs
 
 
-def test_setup_matches_a_hand_written_testbench(bench):
-    hand, hand_reference, hand_runs = hand_setup(bench)
+def test_setup_matches_a_separate_testbench(bench):
+    separate, separate_reference, separate_runs = separate_setup(bench)
     found, reference, runs = project_setup(bench)
-    print(f"dfxtp_1 setup rise, 10 ps slews: testbench {hand / PS:.2f} ps "
-          f"(reference {hand_reference / PS:.2f} ps, {hand_runs} runs), "
+    print(f"dfxtp_1 setup rise, 10 ps slews: testbench {separate / PS:.2f} ps "
+          f"(reference {separate_reference / PS:.2f} ps, {separate_runs} runs), "
           f"bisection {found / PS:.2f} ps (reference {reference / PS:.2f} ps, {runs} runs)")
-    assert abs(found - hand) <= 2 * PS
+    assert abs(found - separate) <= 2 * PS
 
 
 # ---------------------------------------------------------------------------
-# Disable against a hand-written testbench
+# Disable against a separate testbench
 # ---------------------------------------------------------------------------
 
 DISABLE_SLEW = 100 * PS
 
 
-def hand_disable(bench, level):
+def separate_disable(bench, level):
     """Release time of Z's driver, from a first run for the held current and a second."""
     session = bench["session"]
-    session.load(hand_deck("ebufn_2_disable.spice", bench, EBUFN))
+    session.load(separate_deck("ebufn_2_disable.spice", bench, EBUFN))
     settings = {"slew": DISABLE_SLEW, "a_level": level * VDD, "sense": 1.0, "held": 1.0}
     session.alterparam(**settings)
     session.reset()
@@ -722,9 +722,9 @@ def project_disable(bench, level):
 
 
 @pytest.mark.parametrize("level", [1, 0], ids=["A=1", "A=0"])
-def test_disable_matches_a_hand_written_testbench(bench, level):
-    hand, held = hand_disable(bench, level)
+def test_disable_matches_a_separate_testbench(bench, level):
+    separate, held = separate_disable(bench, level)
     found = project_disable(bench, level)
     print(f"ebufn_2 TE_B rise, A={level}, {DISABLE_SLEW / PS:.0f} ps: held {held / UA:.2f} uA, "
-          f"testbench {hand / PS:.3f} ps, release_point {found / PS:.3f} ps")
-    assert abs(found - hand) <= max(1 * PS, 0.01 * abs(hand))
+          f"testbench {separate / PS:.3f} ps, release_point {found / PS:.3f} ps")
+    assert abs(found - separate) <= max(1 * PS, 0.01 * abs(separate))

@@ -1,5 +1,5 @@
-/* Test input for the Liberty reader's ff groups. Written by hand for the jiload
-   tests, with made-up figures that belong to no characterised cell. */
+/* Test input for the Liberty reader's ff groups, written for the jiload tests
+   with made-up figures that belong to no characterised cell. */
 library ("jiload_test_flop") {
     delay_model : "table_lookup";
     time_unit : "1ns";
