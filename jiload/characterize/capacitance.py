@@ -6,7 +6,8 @@ import itertools
 from dataclasses import replace
 
 from jiload.characterize import deck as deck_module
-from jiload.characterize.function import Function, FunctionError, output_direction
+from jiload.characterize import timing
+from jiload.characterize.function import Function, FunctionError
 from jiload.spice import pool
 
 # the input edge of the measurement, and the time left after it for the cell to settle
@@ -74,13 +75,9 @@ def point(cell_sweep, pin, state, input_edge, load, tag):
         alters.append(deck_module.load_alter(name, load))
     # an output that the edge enables starts at the rail it leaves, as in its arc
     enabled = {}
-    if cell_sweep.three_state:
-        key = tuple(sorted(state.items()))
-        for output, sense in cell_sweep.sensitised(pin, key, input_edge).items():
-            if output in cell_sweep.three_state and \
-                    cell_sweep.timing_type(pin, key, input_edge) == "three_state_enable":
-                rising = output_direction(input_edge, sense) == "rise"
-                enabled[output] = 0.0 if rising else vdd
+    key = tuple(sorted(state.items()))
+    if cell_sweep.three_state and cell_sweep.sensitised(pin, key, input_edge):
+        enabled = timing.enabled_rails(cell_sweep, pin, key, input_edge)
     for name in cell_sweep.held:
         alters += deck_module.hold_alters(name, enabled.get(name), deck_module.RELEASE)
     stop = deck_module.START + ramp + SETTLE

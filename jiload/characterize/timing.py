@@ -238,13 +238,20 @@ def point_for(cell_sweep, point_key):
     timing_type = cell_sweep.timing_type(pin, state, input_edge)
     if timing_type == "rising_edge":
         return clocked_point(cell_sweep, point_key)
+
+    # An output being enabled floats in the operating point, as a disabled output does,
+    # and is then held at the rail it leaves until just before the input ramp.
+    start, close = deck_module.START, 0.0
+    if timing_type == "three_state_enable":
+        start, close = ENABLE_START, ENABLE_HOLD
     alters = []
     for other in cell_sweep.inputs:
         if other == pin:
-            start, end = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+            low, high = (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+            alters.append(deck_module.source_alter(other, low, high, ramp, start))
         else:
-            start = end = vdd * levels[other]
-        alters.append(deck_module.source_alter(other, start, end, ramp))
+            level = vdd * levels[other]
+            alters.append(deck_module.source_alter(other, level, level, ramp))
     for output in cell_sweep.outputs:
         alters.append(deck_module.load_alter(output, load))
 
@@ -254,22 +261,13 @@ def point_for(cell_sweep, point_key):
     if timing_type == "three_state_disable":
         return release_point(cell_sweep, point_key, alters, sensitised)
 
-    # An output being enabled floats in the operating point, as a disabled output does,
-    # and is then held at the rail it leaves until just before the input ramp.
-    start, close = deck_module.START, 0.0
-    if timing_type == "three_state_enable":
-        start, close = ENABLE_START, ENABLE_HOLD
-        alters = [deck_module.source_alter(pin, *alter_levels(input_edge, vdd), ramp, start)
-                  if text.startswith(f"alter @{deck_module.source(pin)}[") else text
-                  for text in alters]
     holds = {output: None for output in cell_sweep.held}
+    holds.update(enabled_rails(cell_sweep, pin, state, input_edge))
     sinks, conditions = [], []
     for output, sense in sensitised:
         direction = output_direction(input_edge, sense)
         node = deck_module.node(output)
         sinks.append({"output": output, "node": node, "direction": direction})
-        if timing_type == "three_state_enable":
-            holds[output] = 0.0 if direction == "rise" else vdd
         if direction == "rise":
             conditions.append(f"v({node}) gt {(1 - SETTLE_SHARE) * vdd:.6g}")
         else:
@@ -317,8 +315,12 @@ def release_point(cell_sweep, point_key, alters, sensitised):
                       measure="release", options=options, tag=point_key)
 
 
-def alter_levels(input_edge, vdd):
-    return (0.0, vdd) if input_edge == "rise" else (vdd, 0.0)
+def enabled_rails(cell_sweep, pin, state, input_edge):
+    """The rail that each output an edge of pin enables starts from, by output."""
+    if cell_sweep.timing_type(pin, state, input_edge) != "three_state_enable":
+        return {}
+    return {output: 0.0 if output_direction(input_edge, sense) == "rise" else cell_sweep.vdd
+            for output, sense in cell_sweep.sensitised(pin, state, input_edge).items()}
 
 
 def clocked_point(cell_sweep, point_key):
