@@ -13,9 +13,9 @@ export JILOAD_JOBS
 LIBERTY     = build/lib/jiload__$(CORNER).lib
 
 .PHONY: all test unit cells models lib mapcheck signoff bench publish clean \
-        wires placement wireload roundtrip dcalc study paths sizing
+        wires placement wireload roundtrip dcalc reference study paths sizing
 
-all: cells wires placement wireload lib roundtrip dcalc mapcheck signoff
+all: cells wires placement wireload lib roundtrip dcalc reference mapcheck signoff
 
 # python environment, made on first use
 $(JILOAD):
@@ -47,6 +47,9 @@ roundtrip: lib
 dcalc: lib
 	$(JILOAD) parity
 
+reference: lib
+	$(JILOAD) reference --fixed-set --corner $(CORNER)
+
 mapcheck: lib
 	$(JILOAD) mapcheck --liberty $(LIBERTY)
 
@@ -62,13 +65,14 @@ unit: | $(JILOAD)
 	$(PYTHON) -m pytest -q tests
 
 test: unit
-	$(MAKE) cells wires placement wireload lib roundtrip dcalc mapcheck
+	$(MAKE) cells wires placement wireload lib roundtrip dcalc reference mapcheck
 	diff -u reports/wires.md build/wires/wires.md
 	signoff run signoff/jiload.toml
 
 bench: cells models placement lib
 	$(JILOAD) bench --corner $(CORNER)
 	$(JILOAD) dcalcbench
+	$(JILOAD) reference --bench --corner $(CORNER)
 
 # committed views: the Liberty and the short reports
 publish:
@@ -78,6 +82,7 @@ publish:
 	cp build/wires/wires.md reports/wires.md
 	cp build/wireload/wireload.md reports/wireload.md
 	cp build/dcalc/dcalc.md reports/dcalc.md
+	cp build/reference/reference.md reports/reference.md
 
 clean:
 	rm -rf build

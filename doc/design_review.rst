@@ -93,9 +93,11 @@ belongs to the part named in parentheses, which a later issue builds.
        side inputs to it, and an arc whose edges win in different states
        runs one chain per edge.
      - ``tests/test_characterize.py`` (the slowest state is picked from
-       unequal values in both orders). The fa_1 test and the hand check of a
-       rewritten path deck are not yet written (characteriser, timed paths),
-       because fa_1 and the timed paths come later.
+       unequal values in both orders). ``tests/test_reference.py``: fa_1 A
+       to SUM runs one chain an edge, rising at B = CIN = 1 and falling at
+       B = CIN = 0, from the recorded ``states.json``; a state missing for
+       one edge or garbled fails. The hand check of a rewritten path deck is
+       not yet written (timed paths).
    * - DR-6 Grid refinement tested only single-axis midpoints
      - A nand2_1 cell_rise grid cell (slew 0.651 to 1.5 ns, load 9.1 to
        24.0 fF) had its four edge midpoints within 2.5% and its centre 4.7%
@@ -126,8 +128,11 @@ belongs to the part named in parentheses, which a later issue builds.
      - medium
      - The clock is a fixed train of two periods whose edges take the shape
        of the shifted Q edge, and D is retimed to it.
-     - Not yet written (chain emulation). Chain run on dfxtp_1, which must
-       report both edges and settle.
+     - ``tests/test_reference.py``: a dfxtp_1 chain at fanout 1 on
+       ``jiload_met1`` settles in ngspice with both edges.
+       ``tests/test_reference_chain.py``: the clock train captures a zero, a
+       one and a zero a period apart. ``make reference``: dfxtp_1 at fanout 4
+       on ``jiload_met1`` (reference bench, section 7).
    * - DR-9 The swapped-index fault could not fail
      - Planted in the wires writer, the swap reaches ``wireload.json``, the
        Liberty and the bench alike. OpenSTA clamps the fanout-12 length to
@@ -592,8 +597,9 @@ needs. The delay calculator carries DR-14 to DR-16.
      - medium
      - The rising Q sink slew feeds the rising CLK input for both edges of
        the estimate, the chain's clock train and the OpenSTA run.
-     - Not yet written (early-estimate study). A test that dfxtp_1's tpHL
-       is estimated at Q's rising slew.
+     - ``tests/test_reference.py``: dfxtp_1's fixed point has one slew, the
+       rising Q sink slew, at which both edges are estimated, while the
+       falling Q slew lies below 0.7 times it.
    * - DR-14 OpenSTA slowed the driver's input edge with a wire load
      - Under the kit's Small group ``set_input_transition 0.01`` left
        0.01663 ns at a21oi_1 A1, and the gate delay came out 4.8% slow.
@@ -634,3 +640,65 @@ needs. The delay calculator carries DR-14 to DR-16.
      - The CI wall time on two cores in each closing note. The time-step
        check of every ``jiload lib`` run (section 2 of the characterisation
        method), and ``tests/test_step_check.py``.
+
+6 Findings of the review of the bench, study, paths and sizing plan
+===================================================================
+
+Table 6 lists the four findings of the review of sections 9 to 11 of the plan
+(Design review of the architecture, DR-18 to DR-21) with the test or run of
+each. The reference bench carries DR-18 for the delay calculation and DR-21.
+A test marked as not yet written belongs to the part named in parentheses,
+which a later issue builds.
+
+.. list-table:: Table 6. Findings of the review of the bench, study, paths and sizing plan
+   :header-rows: 1
+   :widths: 14 30 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-18 An ideal clock hid the clock edge from OpenSTA
+     - OpenSTA's ideal clock gave r1/CLK a slew of 0 on a dfxtp_1, inv_1,
+       dfxtp_1 path (326.3 ps against 347.5 ps with the deck's 50 ps edge).
+       With a clock defined, dfxtp_1's cell_rise came out 282.5 ps against
+       319.4 ps at a 96.4 ps slew.
+     - high
+     - The reference's OpenSTA run defines no clock, and every run of
+       ``jiload.sta.dcalc`` fails unless ``report_dcalc`` looks each table up
+       at the given slew of the arc's input edge.
+     - ``tests/test_reference.py``: a dfxtp_1 net passes with no clock and
+       fails with a clock on its port. ``tests/test_sta_dcalc.py``: a CLK
+       index slew other than the given one fails on a recorded log, and a
+       live dfxtp_1 run at 30 ps rise and 20 ps fall is looked up at 30 ps.
+       The path run is not yet written (timed paths).
+   * - DR-19 The sizing circuit was ambiguous and its junction areas unset
+     - With 10 fF on the third inverter's output the best point moved from
+       3.17 to 2.0, and without junction areas the verdict changed.
+     - medium
+     - The measured inverter carries the third inverter and 10 fF, and every
+       device has its areas and perimeters.
+     - Not yet written (sizing study).
+   * - DR-20 The unseen-sample gate passed when every claim was dropped
+     - A branch of the whole length L instead of L/f made the upper classes
+       miss on their claim-setting nets, so they were never claimed and their
+       unseen nets never judged.
+     - high
+     - The claimed classes are committed, and the branch-length fault must
+       fail the study.
+     - Not yet written (early-estimate study).
+       ``tests/test_reference.py`` checks the branch resistance of a li1
+       net from ``wireload.json``.
+   * - DR-21 The reference row of the budget could not hold the unseen nets
+     - fa_1 A to SUM on li1 took 4.8 to 20.7 s a run at fanouts 3 to 13 on
+       one core, and the fanout-13 run did not settle in 2.5 ns.
+     - high
+     - Each run's window is sized from the estimate and lengthened by a
+       fixed rule when a sink has not settled, and the cost of the bench is
+       measured on two workers.
+     - ``tests/test_reference_chain.py``: a short window is run again with
+       every span doubled and never measured, and a sink that never settles
+       fails naming the net and run. ``make bench`` (reference bench,
+       section 8) gives the cost of every cell at fanouts 3, 7 and 13 on
+       ``jiload_li1`` on two workers.

@@ -22,6 +22,7 @@ COMMANDS = {
     "dcalc":     ("jiload.dcalc.run",            "compute one arc of a cell under a wire_load group"),
     "parity":    ("jiload.sta.parity",           "compare the delay calculator with OpenSTA on every arc"),
     "dcalcbench": ("jiload.sta.dcalc_bench",     "time the delay calculator against OpenSTA on the placed designs"),
+    "reference": ("jiload.reference.run",        "measure a net in ngspice as one stage of a chain, beside the estimates"),
 }
 
 # steps of the data flow that later issues build

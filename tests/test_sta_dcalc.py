@@ -101,6 +101,42 @@ def test_netlist_refuses_a_port_with_two_slews():
         dcalc.netlist(plan)
 
 
+# an inverting driver with its own rising and falling slew beside a shared port
+EDGE_PLAN = (
+    replace(KIT_PLAN[0], port="in_edges", fall_slew=0.02),
+    KIT_PLAN[1],
+)
+
+
+def test_port_with_two_edge_slews(tmp_path):
+    assert dcalc.input_ports(EDGE_PLAN) == {"in_edges": (0.01, 0.02), "in_10ps": (0.01, 0.01)}
+    assert dcalc.netlist(EDGE_PLAN).splitlines()[:3] == [
+        "module dcalc (in_edges, in_10ps);", "  input in_edges;", "  input in_10ps;"]
+
+    text = dcalc.script([tmp_path / "cells.lib"], tmp_path / "dcalc.v", "dcalc", "jiload_li1",
+                        "jiload__tt_025C_1v80", EDGE_PLAN, dcalc.input_ports(EDGE_PLAN),
+                        "tt_025C_1v80")
+    assert "foreach {port rise fall} {in_edges 0.01 0.02 in_10ps 0.01 0.01} {" in text
+    assert "set_input_transition -fall $fall [get_ports $port]" in text
+
+
+@pytest.mark.parametrize("rise, fall, message", [
+    (0.02, 0.01, "port in_edges carries 0.01 rise/0.02 fall and 0.02 rise/0.01 fall"),
+    (0.01, None, "port in_edges carries 0.01 rise/0.02 fall and 0.01"),
+])
+def test_port_with_two_edge_pairs_fails(rise, fall, message):
+    plan = EDGE_PLAN + (replace(KIT_PLAN[2], port="in_edges", slew=rise, fall_slew=fall),)
+    with pytest.raises(StaDcalcError, match=message):
+        dcalc.netlist(plan)
+
+
+@pytest.mark.parametrize("fall", [0.0, -0.02, float("nan"), float("inf"), "0.02"])
+def test_bad_falling_slew_fails(fall):
+    with pytest.raises(StaDcalcError, match=f"driver a21oi: falling input slew {fall!r} "
+                                            "is not a positive number"):
+        dcalc.check_plan((replace(KIT_PLAN[0], fall_slew=fall),))
+
+
 # ---------------------------------------------------------------------------
 # Recorded logs
 # ---------------------------------------------------------------------------
@@ -217,6 +253,126 @@ def test_input_slew_slowed_by_the_port_net_fails():
         dcalc.check_input_slews(parsed, KIT_PLAN)
 
 
+def edge_log():
+    """Kit log with a 10 ps rising and a 12 ps falling slew at a21oi_1 A1."""
+    text = kit_log().replace("input_slew 10000.000000 10000.000000\n",
+                             "input_slew 10000.000000 12000.000000\n", 1)
+    lines = text.split("\n")
+    start, end = lines.index("A1 v -> Y ^"), lines.index("==== dcalc graph a21oi")
+    for number in range(start, end):
+        lines[number] = lines[number].replace("input_net_transition = 0.0100000007",
+                                              "input_net_transition = 0.0120000001")
+    return "\n".join(lines)
+
+
+def test_unequal_edge_slews_each_match_their_own():
+    plan = (replace(KIT_PLAN[0], fall_slew=0.012),) + KIT_PLAN[1:]
+    parsed = dcalc.parse(edge_log(), plan, NS_UNITS)
+    dcalc.check_input_slews(parsed, plan)
+    dcalc.check_index_slews(parsed, plan)
+
+
+def test_swapped_edge_slews_fail():
+    plan = (replace(KIT_PLAN[0], slew=0.012, fall_slew=0.01),) + KIT_PLAN[1:]
+    parsed = dcalc.parse(edge_log(), plan, NS_UNITS)
+    with pytest.raises(StaDcalcError, match="driver a21oi: OpenSTA holds a rise slew of "
+                                            "1e-11 s at A1, but 1.2e-11 s was given"):
+        dcalc.check_input_slews(parsed, plan)
+    with pytest.raises(StaDcalcError, match="driver a21oi: report_dcalc looks up "
+                                            "A1 \\^ -> Y v at an input slew of 1.00000007e-11 s, "
+                                            "but 1.2e-11 s was given for the rise edge"):
+        dcalc.check_index_slews(parsed, plan)
+
+
+# ---------------------------------------------------------------------------
+# Slews of the table lookups (DR-18)
+# ---------------------------------------------------------------------------
+
+FLOP_INDEX = "------- input_net_transition = 0.0200000014\n"
+A21OI_INDEX = "------- input_net_transition = 0.0100000007\n"
+
+
+def test_index_slews_read_in_seconds():
+    kit = dcalc.parse(kit_log(), KIT_PLAN, NS_UNITS)
+    assert [arc["index_slew"] for arc in kit["flop"]["arcs"]] == \
+        pytest.approx([0.0200000014e-9] * 2, rel=1e-12)
+    assert kit["a21oi"]["arcs"][1]["index_slew"] == pytest.approx(0.0100000007e-9, rel=1e-12)
+    ps = dcalc.parse(ps_log(), PS_PLAN, PS_UNITS)
+    assert ps["buf"]["arcs"][0]["index_slew"] == pytest.approx(20e-12, rel=1e-12)
+
+    dcalc.check_index_slews(kit, KIT_PLAN)
+    dcalc.check_index_slews(ps, PS_PLAN)
+
+
+@pytest.mark.parametrize("printed, passes", [("0.0200000190", True), ("0.0200000210", False)])
+def test_index_slew_at_the_tolerance(printed, passes):
+    # 0.02 ns within and just past one part in a million
+    parsed = dcalc.parse(kit_log().replace(FLOP_INDEX, FLOP_INDEX.replace("0.0200000014", printed)),
+                         KIT_PLAN, NS_UNITS)
+    if passes:
+        dcalc.check_index_slews(parsed, KIT_PLAN)
+        return
+    with pytest.raises(StaDcalcError, match="driver flop: report_dcalc looks up CLK \\^ -> Q \\^ "
+                                            "at an input slew of 2.0000021e-11 s, "
+                                            "but 2e-11 s was given for the rise edge"):
+        dcalc.check_index_slews(parsed, KIT_PLAN)
+
+
+def test_clock_slew_other_than_the_given_one_fails():
+    # the second index of the kit's CLK axis in place of the given 20 ps
+    text = kit_log().replace(FLOP_INDEX, FLOP_INDEX.replace("0.0200000014", "0.0230506007"))
+    parsed = dcalc.parse(text, KIT_PLAN, NS_UNITS)
+    dcalc.check_input_slews(parsed, KIT_PLAN)
+    with pytest.raises(StaDcalcError, match="driver flop: report_dcalc looks up CLK \\^ -> Q \\^ "
+                                            "at an input slew of 2.30506007e-11 s, "
+                                            "but 2e-11 s was given for the rise edge"):
+        dcalc.check_index_slews(parsed, KIT_PLAN)
+
+
+# changed table of a21oi A1 ^ -> Y v    slews in the order read
+@pytest.mark.parametrize("table, first, second", [
+    ("delay", "1.0000021e-11",  "1.00000007e-11"),
+    ("slew",  "1.00000007e-11", "1.0000021e-11"),
+])
+def test_two_index_slews_in_one_arc_fail(table, first, second):
+    position = kit_log().index(A21OI_INDEX)
+    if table == "slew":
+        position = kit_log().index(A21OI_INDEX, position + 1)
+    text = kit_log()[:position] + A21OI_INDEX.replace("0.0100000007", "0.0100000210") + \
+        kit_log()[position + len(A21OI_INDEX):]
+    with pytest.raises(StaDcalcError, match=f"driver a21oi: report_dcalc arc \\^ -> v looks up "
+                                            f"tables at input slews of {first} s and {second} s"):
+        dcalc.parse(text, KIT_PLAN, NS_UNITS)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (A21OI_INDEX, "", "arc \\^ -> v: table index '\\|       total_output_net_capacitance = "
+                      "0.0028708475' comes without the lines before it"),
+    (A21OI_INDEX, A21OI_INDEX.replace("0.0100000007", "0.01000x0007"),
+     "cannot read '------- input_net_transition = 0.01000x0007'"),
+    ("|       total_output_net_capacitance = 0.0028708475\n", "",
+     "arc \\^ -> v: a table gives 1 of its 2 indices"),
+    ("Table value = 0.0430407561\n", "",
+     "arc \\^ -> v: 'PVT scale factor = 1.0000000000' inside a table"),
+])
+def test_garbled_table_index_fails(old, new, message):
+    assert old in kit_log()
+    with pytest.raises(StaDcalcError, match=f"jiload_li1 driver a21oi: .*{message}"):
+        dcalc.parse(kit_log().replace(old, new, 1), KIT_PLAN, NS_UNITS)
+
+
+def test_arc_with_no_slew_index_reads_and_fails_the_check():
+    # both tables of a21oi A1 ^ -> Y v indexed by the load alone
+    slew_table = kit_log().index(A21OI_INDEX, kit_log().index(A21OI_INDEX) + 1)
+    end = kit_log().index("Table value = 0.0409526750\n") + len("Table value = 0.0409526750\n")
+    text = kit_log()[:slew_table] + "Table value constant = 0.0409526750\n" + kit_log()[end:]
+    parsed = dcalc.parse(text.replace(TWO_AXES, ONE_AXIS, 1), KIT_PLAN, NS_UNITS)
+    assert parsed["a21oi"]["arcs"][0]["index_slew"] is None
+    with pytest.raises(StaDcalcError, match="driver a21oi: report_dcalc prints no "
+                                            "input_net_transition for A1 \\^ -> Y v"):
+        dcalc.check_index_slews(parsed, KIT_PLAN)
+
+
 # ---------------------------------------------------------------------------
 # OpenSTA runs
 # ---------------------------------------------------------------------------
@@ -270,6 +426,17 @@ def test_no_matching_timing_group_fails(tmp_path):
     plan = (replace(PS_PLAN[2], sense="positive_unate"),)
     with pytest.raises(StaDcalcError, match="driver inv: 0 timing edges are positive_unate"):
         ps_run(tmp_path, plan)
+
+
+def test_flop_clock_looked_up_at_its_rising_slew(tmp_path):
+    flop = replace(KIT_PLAN[4], slew=0.03, fall_slew=0.02, fanout=2,
+                   sinks=("flop_load1", "flop_load2"), port="clk")
+    figures = dcalc.run([Path(__file__).parents[1] / "lib" / "jiload__tt_025C_1v80.lib"],
+                        {"jiload_met1": "jiload__tt_025C_1v80"}, (flop,), tmp_path,
+                        NS_UNITS)["jiload_met1"]["flop"]
+    assert figures["input_slew"] == pytest.approx({"rise": 30e-12, "fall": 20e-12}, rel=1e-6)
+    assert [(arc["from"], arc["to"]) for arc in figures["arcs"]] == [("^", "^"), ("^", "v")]
+    assert [arc["index_slew"] for arc in figures["arcs"]] == pytest.approx([30e-12] * 2, rel=1e-6)
 
 
 def test_bad_job_count_fails(tmp_path, monkeypatch):

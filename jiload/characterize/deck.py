@@ -73,6 +73,26 @@ def pwl_alter(pin, points):
     return f"alter @{source(pin)}[pwl] = [ {values} ]"
 
 
+def vector_pwl_alters(pin, points):
+    """alter commands that give an input a waveform of any number of corners.
+
+    ngspice takes a command of at most 1023 bytes whole, which holds some 25 corners, so
+    the corners are written into a vector one element at a time and the source takes
+    the vector.
+    """
+    values = [value for point in points for value in point]
+    if len(values) < 4:
+        raise DeckError(f"a PWL of {pin} needs two corners at least")
+    times = values[0::2]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise DeckError(f"the PWL corners of {pin} are not in rising time order")
+    name = f"pwl_{pin.lower()}"
+    commands = [f"let {name} = vector({len(values)})"]
+    commands += [f"let {name}[{index}] = {number(value)}" for index, value in enumerate(values)]
+    commands.append(f"alter @{source(pin)}[pwl] = {name}")
+    return commands
+
+
 def hold_alters(pin, level, release, close=0.0):
     """Holds an output at level from close until release, or leaves it free (level None).
 

@@ -22,6 +22,10 @@ TAG_WORDS = " circuit "
 LISTING_PATTERN = re.compile(r"^stdout\s+(?:current\s+)?(\d+)\s+.*" + TAG_WORDS
                              + r"([0-9a-f]{16})\s*$", re.IGNORECASE)
 
+# longest command that the shared library passes on whole; it cuts a longer one at
+# 1024 bytes without a word, so an alter of a long PWL would lose its last corners
+COMMAND_LIMIT = 1023
+
 # ngspice writes these on stderr for problems that do not stop it
 ERROR_PATTERN = re.compile(r"^stderr\s+(error|.*\berror\b|.*could not find|.*unknown|.*singular|"
                            r".*timestep too small|.*aborted|.*no such)", re.IGNORECASE)
@@ -141,8 +145,12 @@ class Session:
         if state.exited is not None:
             raise NgspiceError(f"ngspice has exited (status {state.exited}); its last lines: "
                                + " | ".join(line.strip() for line in state.tail))
+        encoded = text.encode()
+        if len(encoded) > COMMAND_LIMIT:
+            raise NgspiceError(f"ngspice command of {len(encoded)} bytes is past the "
+                               f"{COMMAND_LIMIT} that it takes whole: {text[:60]}...")
         start = len(state.lines)
-        status = state.library.ngSpice_Command(text.encode())
+        status = state.library.ngSpice_Command(encoded)
         lines = state.lines[start:]
         del state.lines[:start]
         if check:

@@ -13,7 +13,7 @@ import time
 from dataclasses import dataclass, field, replace
 
 from jiload.spice import cache as cache_module
-from jiload.spice import measure
+from jiload.spice import measure, waveform
 
 # a point whose output has not settled is run again with twice the stop time
 SETTLE_RETRIES = 3
@@ -120,6 +120,8 @@ def _measure(point, session):
                                  options["source_direction"], options["thresholds"]["delay_in"],
                                  options["start"], options["share"])
         return {options["output"]: result}
+    if point.measure == "chain":
+        return waveform.chain_edges(session.vector, options)
     if point.measure == "charge":
         time_vector = session.vector("time")
         current = session.vector(options["current"])

@@ -26,6 +26,9 @@ RPI_DECIMALS = 6
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 
+# printed input edge
+INPUT_EDGES = {"^": "rise", "v": "fall"}
+
 # printed transition   output edge
 TRANSITIONS = {
     "^":  "rise",
@@ -59,10 +62,16 @@ class Driver:
     sinks: tuple
     sink_cell: str = ""     # receivers, by default the driver's cell on its related pin
     sink_pin: str = ""
+    fall_slew: float = None  # falling input slew, by default the same as slew
 
     @property
     def receiver(self):
         return self.sink_cell or self.cell, self.sink_pin or self.related_pin
+
+    @property
+    def slews(self):
+        """Rising and falling input slew, in the library's time unit."""
+        return {"rise": self.slew, "fall": self.slew if self.fall_slew is None else self.fall_slew}
 
 
 # ---------------------------------------------------------------------------
@@ -85,9 +94,11 @@ def check_plan(drivers):
                 raise StaDcalcError(f"{where}: {field} {value!r} is not a plain name")
         if driver.sense not in SENSES:
             raise StaDcalcError(f"{where}: sense {driver.sense!r} is none of {', '.join(SENSES)}")
-        if not isinstance(driver.slew, (int, float)) or not math.isfinite(driver.slew) \
-                or driver.slew <= 0:
+        if not positive(driver.slew):
             raise StaDcalcError(f"{where}: input slew {driver.slew!r} is not a positive number")
+        if driver.fall_slew is not None and not positive(driver.fall_slew):
+            raise StaDcalcError(f"{where}: falling input slew {driver.fall_slew!r} is not a "
+                                "positive number")
         if not isinstance(driver.sinks, tuple) or len(driver.sinks) != driver.fanout \
                 or driver.fanout < 1:
             raise StaDcalcError(f"{where}: fanout {driver.fanout!r} with sinks {driver.sinks!r}")
@@ -107,13 +118,23 @@ def check_plan(drivers):
         raise StaDcalcError(f"port {clashes[0]} also names a net or an instance")
 
 
+def positive(value):
+    return isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def slew_pair_text(pair):
+    rise, fall = pair
+    return f"{rise!r}" if rise == fall else f"{rise!r} rise/{fall!r} fall"
+
+
 def input_ports(drivers):
-    """Input slew of each top port, in the library's time unit."""
+    """Rising and falling input slew of each top port, in the library's time unit."""
     ports = {}
     for driver in drivers:
-        if ports.setdefault(driver.port, driver.slew) != driver.slew:
+        pair = (driver.slews["rise"], driver.slews["fall"])
+        if ports.setdefault(driver.port, pair) != pair:
             raise StaDcalcError(f"driver {driver.instance}: port {driver.port} carries "
-                                f"{ports[driver.port]!r} and {driver.slew!r}")
+                                f"{slew_pair_text(ports[driver.port])} and {slew_pair_text(pair)}")
     return ports
 
 
@@ -190,7 +211,8 @@ def script(liberties, netlist_path, top, group, group_library, drivers, ports, c
         "GROUP":     group,
         "LIBRARY":   group_library,
         "CONDITIONS": conditions,
-        "PORTS":     " ".join(f"{port} {float(slew)!r}" for port, slew in ports.items()),
+        "PORTS":     " ".join(f"{port} {float(rise)!r} {float(fall)!r}"
+                              for port, (rise, fall) in ports.items()),
         "DRIVERS":   " ".join(f"{driver.instance} {driver.related_pin} {driver.pin} "
                               f"{driver.timing_type} {driver.sense}" for driver in drivers),
         "SINKS":     " ".join(f"{driver.instance} {sink} {driver.receiver[1]}"
@@ -229,20 +251,26 @@ PI_LINE = re.compile(rf"^Pi model C2=({NUMBER}) Rpi=(-?\d+(?:\.(\d*))?) C1=({NUM
                      rf"Ceff=({NUMBER})$")
 FIGURE_LINE = re.compile(rf"^(Delay|Slew|Driver waveform slew) = ({NUMBER})$")
 END_LINE = re.compile(r"^\.{10,}$")
-TABLE_LINES = (
+
+# table lookups
+LOOKUP_LINES = (
     re.compile(rf"^P = {NUMBER} V = {NUMBER} T = {NUMBER}$"),
-    re.compile(rf"^-+ \w+ = {NUMBER}$"),
-    re.compile(rf"^\|\s+\w+ = {NUMBER}$"),
+    re.compile(rf"^PVT scale factor = {NUMBER}$"),
+)
+ONE_AXIS_LINE = re.compile(r"^Table is indexed by$")
+FIRST_INDEX = re.compile(rf"^-+ (\w+) = ({NUMBER})$")
+SECOND_INDEX = re.compile(rf"^\|\s+(\w+) = ({NUMBER})$")
+ONLY_INDEX = re.compile(rf"^  (\w+) = ({NUMBER})$")
+TABLE_VALUE = re.compile(rf"^Table value = {NUMBER}$")
+TABLE_CONSTANT = re.compile(rf"^Table value constant = {NUMBER}$")
+TABLE_BODY = (
     re.compile(rf"^\|(\s+{NUMBER})+$"),
     re.compile(r"^v\s+-+$"),
     re.compile(rf"^{NUMBER} \|(\s+{NUMBER})+$"),
-    re.compile(r"^Table is indexed by$"),
-    re.compile(rf"^  \w+ = {NUMBER}$"),
     re.compile(rf"^ +{NUMBER}(\s+{NUMBER})*$"),
     re.compile(r"^ +-+$"),
-    re.compile(rf"^Table value(?: constant)? = {NUMBER}$"),
-    re.compile(rf"^PVT scale factor = {NUMBER}$"),
 )
+SLEW_INDEX = "input_net_transition"
 ARC_FIGURES = ("c2", "rpi", "c1", "ceff", "delay", "slew", "driver_slew")
 
 EDGE_LINE = re.compile(r"^edge (\S+ -> \S+) (.+)$")
@@ -307,9 +335,13 @@ def read_setup(lines, units):
 
 
 def read_report(lines, driver, role, library, units, where):
-    """Figures of every arc of the tested timing group in one report_dcalc."""
+    """Figures of every arc of the tested timing group in one report_dcalc.
+
+    index_slew is the input slew, in seconds, at which the arc's tables
+    were looked up, or None where no table of the arc is indexed by it.
+    """
     arcs, headers, pending, tested_groups = [], {}, {}, 0
-    arc = None
+    arc = table = None
     for line in lines:
         if not line.strip():
             continue
@@ -339,11 +371,55 @@ def read_report(lines, driver, role, library, units, where):
                 raise StaDcalcError(f"{where}: report_dcalc: arc {line.strip()!r} is not "
                                     f"{driver.related_pin} to {driver.pin}")
             arc = {"from": match.group(2), "to": match.group(4),
-                   "output": TRANSITIONS[match.group(4)]}
+                   "output": TRANSITIONS[match.group(4)], "index_slew": None}
             continue
 
         if arc is None:
             raise StaDcalcError(f"{where}: report_dcalc: cannot read {line.strip()!r}")
+        name = f"{where}: report_dcalc arc {arc['from']} -> {arc['to']}"
+
+        # table lookups
+        opening = ONE_AXIS_LINE.match(line) or FIRST_INDEX.match(line)
+        following = SECOND_INDEX.match(line) or ONLY_INDEX.match(line)
+        if opening:
+            if table is not None:
+                raise StaDcalcError(f"{name}: {line.strip()!r} inside a table")
+            if opening.re is FIRST_INDEX:
+                table = {"axes": 2, "indices": [opening.groups()]}
+            else:
+                table = {"axes": 1, "indices": []}
+            continue
+        if following:
+            axes = 2 if following.re is SECOND_INDEX else 1
+            if table is None or table["axes"] != axes or len(table["indices"]) != axes - 1:
+                raise StaDcalcError(f"{name}: table index {line.strip()!r} comes without "
+                                    "the lines before it")
+            table["indices"].append(following.groups())
+            continue
+        if any(pattern.match(line) for pattern in TABLE_BODY):
+            if table is None:
+                raise StaDcalcError(f"{name}: {line.strip()!r} outside a table")
+            continue
+        if TABLE_VALUE.match(line):
+            if table is None:
+                raise StaDcalcError(f"{name}: {line.strip()!r} outside a table")
+            if len(table["indices"]) != table["axes"]:
+                raise StaDcalcError(f"{name}: a table gives {len(table['indices'])} of its "
+                                    f"{table['axes']} indices")
+            for variable, value in table["indices"]:
+                if variable == SLEW_INDEX:
+                    add_index_slew(arc, float(value) * units["time"], name)
+            table = None
+            continue
+        if table is not None:
+            known = (TABLE_CONSTANT, PI_LINE, FIGURE_LINE, END_LINE) + LOOKUP_LINES
+            if any(pattern.match(line) for pattern in known):
+                raise StaDcalcError(f"{name}: {line.strip()!r} inside a table")
+            raise StaDcalcError(f"{where}: report_dcalc: cannot read {line.strip()!r}")
+        if TABLE_CONSTANT.match(line) or any(pattern.match(line) for pattern in LOOKUP_LINES):
+            continue
+
+        # figures
         if line.startswith("Pi model"):
             match = PI_LINE.match(line)
             if not match:
@@ -364,21 +440,17 @@ def read_report(lines, driver, role, library, units, where):
         elif END_LINE.match(line):
             missing = [key for key in ARC_FIGURES if key not in arc]
             if missing:
-                raise StaDcalcError(f"{where}: report_dcalc arc {arc['from']} -> {arc['to']} "
-                                    f"gives no {missing[0]}")
+                raise StaDcalcError(f"{name} gives no {missing[0]}")
             if headers["sense"] == driver.sense and headers["type"] == role:
                 arcs.append(arc)
             arc = None
-            continue
-        elif any(pattern.match(line) for pattern in TABLE_LINES):
             continue
         else:
             raise StaDcalcError(f"{where}: report_dcalc: cannot read {line.strip()!r}")
 
         for key, (text, unit) in figures.items():
             if key in arc:
-                raise StaDcalcError(f"{where}: report_dcalc arc {arc['from']} -> {arc['to']} "
-                                    f"gives {key} twice")
+                raise StaDcalcError(f"{name} gives {key} twice")
             arc[key] = float(text) * (FEMTO if unit == "fs" else units[unit])
 
     if arc is not None:
@@ -392,6 +464,15 @@ def read_report(lines, driver, role, library, units, where):
         raise StaDcalcError(f"{where}: report_dcalc prints no arc of the {driver.sense} "
                             f"{role} group")
     return arcs
+
+
+def add_index_slew(arc, slew, name):
+    """Every table of one arc must be looked up at the same input slew."""
+    if arc["index_slew"] is None:
+        arc["index_slew"] = slew
+    elif not math.isclose(slew, arc["index_slew"], rel_tol=SLEW_TOLERANCE):
+        raise StaDcalcError(f"{name} looks up tables at input slews of "
+                            f"{arc['index_slew']:.9g} s and {slew:.9g} s")
 
 
 def read_graph(lines, driver, where):
@@ -457,7 +538,7 @@ def parse(log, drivers, units):
         arcs = read_report(sections.pop(f"report {driver.instance}"), driver, role, library,
                            units, where)
         parsed[driver.instance] = {
-            "given_slew":      driver.slew * units["time"],
+            "given_slew":      {edge: slew * units["time"] for edge, slew in driver.slews.items()},
             "input_slew":      graph["input_slew"],
             "arcs":            arcs,
             "gate":            graph["gate"],
@@ -470,19 +551,44 @@ def parse(log, drivers, units):
     return parsed
 
 
+def driver_figures(parsed, driver):
+    if driver.instance not in parsed:
+        raise StaDcalcError(f"driver {driver.instance}: no OpenSTA figures")
+    return parsed[driver.instance]
+
+
 def check_input_slews(parsed, drivers):
-    """OpenSTA must hold exactly the given slew at each driver's input pin."""
+    """OpenSTA must hold exactly the given slew of each edge at each driver's input pin."""
     for driver in drivers:
-        if driver.instance not in parsed:
-            raise StaDcalcError(f"driver {driver.instance}: no OpenSTA figures")
-        figures = parsed[driver.instance]
-        given = figures["given_slew"]
+        figures = driver_figures(parsed, driver)
         for edge in ("rise", "fall"):
-            held = figures["input_slew"][edge]
+            held, given = figures["input_slew"][edge], figures["given_slew"][edge]
             if not math.isclose(held, given, rel_tol=SLEW_TOLERANCE):
                 raise StaDcalcError(f"driver {driver.instance}: OpenSTA holds a {edge} slew of "
                                     f"{held:.6g} s at {driver.related_pin}, but "
                                     f"{given:.6g} s was given")
+
+
+def check_index_slews(parsed, drivers):
+    """report_dcalc must look up every arc at the given slew of its input edge.
+
+    OpenSTA ignores set_input_transition on a pin that a clock reaches, and
+    a lookup can then use another slew than the graph holds. An arc with no
+    slew index fails too, because the slew it used cannot be shown.
+    """
+    for driver in drivers:
+        figures = driver_figures(parsed, driver)
+        for arc in figures["arcs"]:
+            name = f"{driver.related_pin} {arc['from']} -> {driver.pin} {arc['to']}"
+            edge = INPUT_EDGES[arc["from"]]
+            used, given = arc["index_slew"], figures["given_slew"][edge]
+            if used is None:
+                raise StaDcalcError(f"driver {driver.instance}: report_dcalc prints no "
+                                    f"{SLEW_INDEX} for {name}, so the slew it used is unknown")
+            if not math.isclose(used, given, rel_tol=SLEW_TOLERANCE):
+                raise StaDcalcError(f"driver {driver.instance}: report_dcalc looks up {name} "
+                                    f"at an input slew of {used:.9g} s, but {given:.9g} s "
+                                    f"was given for the {edge} edge")
 
 
 # ---------------------------------------------------------------------------
@@ -508,6 +614,7 @@ def run_group(sta, liberties, group, library, drivers, folder, units, top, pins,
         raise StaDcalcError(f"{error} (log {log})") from None
     try:
         check_input_slews(parsed, drivers)
+        check_index_slews(parsed, drivers)
     except StaDcalcError as error:
         raise StaDcalcError(f"{group}: {error} (log {log})") from None
     return parsed

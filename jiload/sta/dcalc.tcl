@@ -68,8 +68,13 @@ set_operating_conditions -library $cells_library @CONDITIONS@
 # The port nets would carry the wire load too and slow each driver's input
 # edge, so they get no load. No clock is defined, because an ideal clock
 # times CLK to Q at a zero slew while the CLK pin still reports the port's.
-foreach {port slew} {@PORTS@} {
-    set_input_transition $slew [get_ports $port]
+foreach {port rise fall} {@PORTS@} {
+    if {$rise == $fall} {
+        set_input_transition $rise [get_ports $port]
+    } else {
+        set_input_transition -rise $rise [get_ports $port]
+        set_input_transition -fall $fall [get_ports $port]
+    }
     set_load 0 [get_nets $port]
 }
 

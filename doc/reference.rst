@@ -1,0 +1,224 @@
+..
+   ===========================================================================
+   reference.rst  The reference bench
+   ===========================================================================
+
+===============
+Reference bench
+===============
+
+1 Net
+=====
+
+The reference bench measures one net in ngspice as one stage of an infinite
+chain of its own cell, and sets Jiload's and OpenSTA's estimates of the same
+net beside it. A net is a studied cell driving its principal arc, a wire_load
+group and a fanout. Table 1 gives the principal arcs. The receivers are
+instances of the same cell on the arc's own input pin.
+
+.. list-table:: Table 1. Principal arcs
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - Sense run
+     - Receiving pin
+   * - a21oi_1
+     - A1 to Y
+     - negative_unate
+     - A1
+   * - mux2_1
+     - S to X
+     - positive_unate group of the non-unate arc
+     - S
+   * - fa_1
+     - A to SUM
+     - positive_unate group of the non-unate arc
+     - A
+   * - ebufn_2
+     - A to Z, TE_B low
+     - positive_unate
+     - A
+   * - buf_8
+     - A to X
+     - positive_unate
+     - A
+   * - dfxtp_1
+     - CLK to Q
+     - rising_edge
+     - CLK
+
+The written Liberty splits each non-unate arc into a positive_unate and a
+negative_unate group (Design review, Table 2, case 1). The bench runs the
+positive_unate group, in which every stage of the chain passes its edge on
+unchanged, as a buffer chain does.
+
+The wire takes its length from ``wireload.json`` for the fanout (linear
+between entries and by the slope past the last), unless ``--length`` gives
+another, and its per-unit R and C from the same file for the group's layer.
+It is laid out as the library's ``balanced_tree``: one branch of length L/f
+to each sink, each branch a uniform ladder of segments of at most 10 um whose
+nodes hold half the wire on either side. Every receiver's outputs carry one
+receiving pin's capacitance of the cell from the Liberty, so that its input
+sees a loaded output. The driver's other outputs (COUT of fa_1) carry the
+same load.
+
+The first sink is the input of the next stage of the chain. The deck
+(``jiload/spice/decks/net.sp``) therefore holds two identical stages: the
+measured driver, its wire and its receivers, and, on its first sink, a second
+driver with a wire and receivers of its own. With the first sink loaded by a
+light receiver instead, a21oi_1 A1 to Y at fanout 4 on ``jiload_met1`` gave a
+tpHL of 207.38 ps against 204.45 ps at the fifth stage of a directly
+simulated chain (1.4%, past the check of section 5). With the second stage
+it gave 204.54 ps.
+
+Every driver and receiver has its side inputs at the state that
+``states.json`` holds for the edge it makes or receives (DR-5). An arc whose
+two edges are slowest in different states runs one chain for each edge, each
+in its own state, as fa_1 A to SUM does (B = CIN = 1 rising, B = CIN = 0
+falling). An inverting arc alternates its edges from stage to stage, so one
+whose edges win in different states is an error that names it.
+
+2 Fixed-point input slew
+========================
+
+Each estimate is computed at its own fixed-point input slew (Design review,
+Table 2, case 2). Jiload computes the stage at an input slew of 100 ps,
+takes the first sink's slew of each output edge as the next input slew of
+the edge of the same direction, and stops when every input slew moves by at
+most 0.05 ps or 0.05%, whichever is larger. The limit is twelve steps, past
+which the net fails. An inverting arc's two edges iterate together, because
+the rising sink slew feeds the rising input, which makes the falling output.
+An edge-triggered arc has one fixed point (DR-13): the rising Q sink slew
+feeds the rising clock, and both edges use it.
+
+The fixed point of the project's Liberty drives the chain's first ramp,
+Jiload's estimate on both Liberty files and OpenSTA's run. A cell missing
+from the project's Liberty is estimated on the kit's Liberty only, and the
+report says so.
+
+OpenSTA runs one process per wire_load group, with each net's input port
+given its rising and falling fixed-point slews by ``set_input_transition``
+and no clock. The run fails unless OpenSTA holds those slews at the driver's
+input pin and ``report_dcalc`` looks every table of the arc up at the slew of
+its own input edge (DR-18). With a clock defined on the port, dfxtp_1's CLK
+to Q is looked up at the clock's slew, and the run fails.
+
+3 Chain emulation
+=================
+
+The chain follows the infinite inverter chain emulation of the reference
+document (Infinite Inverter Chain Emulation, section 6.2.2). The first run's
+input is a straight ramp at the fixed-point slew, 0 to 100% in slew / 0.6.
+After each run, the first sink's waveform of each edge is shifted left by
+that run's delay to the first sink and clipped to 0 and VDD, and becomes the
+input edge of the next run through an ``alter`` of the driver input's PWL
+source in the same ngspice session. The edge starts at the last sample
+before its 50% point that lies within 0.5% of VDD of the rail it leaves, and
+ends at the first sample after its last 50% crossing that lies within 0.5%
+of the rail it reaches. Both ends are set to their rails exactly, so each
+input rests at 0 V or VDD before and after its edge.
+
+ngspice's shared library cuts a command at 1024 bytes without a message,
+which holds some 25 corners of a PWL written out in an ``alter``. The corners
+are therefore written into a vector one element at a time, and the source
+takes the vector. Every command longer than 1023 bytes is refused.
+
+Two successive runs have settled when the delay from the driver input to the
+first sink of every edge moved by at most 0.05 ps or 0.05% of the later
+delay, whichever is larger. A chain that has not settled after twelve runs
+fails with its name, its last two delays and its run count, and is never
+given a value. For an inverting arc each run holds both edges, the falling
+sink feeding the next run's falling input. Table 2 gives the settings of a
+run.
+
+.. list-table:: Table 2. Settings of a chain run
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Start
+     - 50 ps at rest before the first input edge
+   * - Span of an edge
+     - the estimate's delay to the sink and five of its sink slews after the
+       input's 50% point
+   * - End of the run
+     - after the last input edge, once the first sink is within 0.5% of VDD
+       of its final rail (``stop when``)
+   * - Lengthening
+     - an edge whose first sink has not come within 0.5% of its rail before
+       its span ends is never measured; every span is doubled and the run made
+       again, up to three times, after which the chain fails
+   * - Largest time step
+     - 2% of the 0 to 100% time of the fastest of the fixed-point input
+       slews and estimated sink slews, held between 1.15 ps and 20 ps
+   * - Measurement
+     - the library's thresholds, 50% for delay and 20 to 80% for slew, at the
+       driver pin and the first sink
+
+The time step was set from runs of the fixed set at a tenth of the step, in
+which the sink slews moved by up to 5.3 times their limit (0.1% or 0.1 ps)
+at 11% of the ramp (mux2_1), 1.0 times at 4% (fa_1) and 0.30 times at 2%.
+Every ``make reference`` runs each settled run again at a tenth of its step,
+and a figure that moves past its limit fails the net.
+
+4 Flip-flop
+===========
+
+dfxtp_1's clock is a fixed train (DR-8). A first rise stores D = 0, and two
+rises a period later capture a one and then a zero, which give tpLH and tpHL
+in every run. Every clock rise has the shape of the previous run's shifted Q
+rising sink, and every fall that of the Q falling sink. The half period is
+the larger of the two edges' spans and 400 ps, so that Q and its sinks settle
+before the clock falls. D moves with a 10 ps edge in the middle of each low
+phase, and the receivers' D pins share the driver's D source, so the
+receivers capture too. A train built from the previous run's Q edges alone
+would lose half its edges at each run.
+
+5 Checks
+========
+
+A chain of seven identical stages, each stage's first sink driving the next
+stage and its other sinks loaded receivers, is simulated directly from a
+ramp at the fixed-point slew and measured at the fifth stage. The windows at
+the fifth stage are placed from the emulation's settled delays. tpHL, tpLH
+and their mean to the first sink must agree with the emulated net within 1%
+or 0.5 ps, whichever is larger. ``make reference`` runs the check on a21oi_1
+A1 at fanout 4 on ``jiload_met1`` and on buf_8 at the table's last fanout on
+``jiload_li1``, and a miss fails the command.
+
+6 Estimates and report
+======================
+
+Each figure of Table 3 is reported for the reference, for Jiload on the
+project's Liberty, for Jiload on the kit's Liberty and for OpenSTA's
+``report_dcalc``. An estimate's figure holds when it is within the
+specification's stage limit of the reference, 5% or 2 ps, whichever is
+larger. A figure past it is a finding of the bench, not a failure of the run.
+
+.. list-table:: Table 3. Figures of a net
+   :header-rows: 1
+
+   * - Figure
+     - Reference
+     - Estimate
+   * - tpHL, tpLH to the driver pin
+     - driver input to driver pin at 50%
+     - gate delay
+   * - tpHL, tpLH to the sink
+     - driver input to first sink at 50%
+     - gate delay and wire delay of the first sink
+   * - Means
+     - half the sum of tpHL and tpLH
+     - the same
+   * - Sink slew of each edge
+     - 20 to 80% at the first sink
+     - the first sink's slew
+
+``jiload reference CELL GROUP FANOUT [--length UM]`` runs one net and
+writes ``build/reference/NET.md`` and ``NET.json``. ``make reference`` runs
+the fixed set (the six cells at fanout 4 on ``jiload_met1``) and the check
+nets, with the time-step check, and writes ``build/reference/reference.md``
+and ``reference.json``. A net of the fixed set that fails must be listed in
+``signoff/pending`` as ``flow:reference:NET`` with its failure, and a listed
+net that passes must lose its row.

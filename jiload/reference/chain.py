@@ -1,0 +1,395 @@
+# ---------------------------------------------------------------------------
+# chain.py  Infinite chain emulation of one net in ngspice
+# ---------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from jiload.characterize import deck as deck_module
+from jiload.characterize import step_check
+from jiload.reference import net as net_module
+from jiload.spice import pool, waveform
+
+THRESHOLDS = deck_module.THRESHOLDS
+
+# runs of a chain, the first a straight ramp
+RUNS = 12
+
+# two successive runs have settled when their delays differ by at most the larger
+SETTLE_SHARE = 5e-4
+SETTLE_FLOOR = 0.05e-12
+
+# A sink has settled once it is within this share of the supply from its rail. Its
+# edge is kept that far, and the run stops there after its last edge.
+SINK_BAND = 0.005
+
+# time after an input edge's 50% point that a window gives its sink: the estimate's
+# delay to the sink and this many of its sink slews, doubled at each lengthening
+SPAN_SLEWS = 5.0
+LENGTHENINGS = 3
+
+# Largest time step, as a share of the 0 to 100% time of the net's fastest edge. In runs
+# of the fixed set at a tenth of the step, the sink slews moved by up to 5.3 times their
+# limit at 0.11 (mux2_1), 1.0 times at 0.04 (fa_1) and 0.30 times at 0.02.
+STEP_RAMP_SHARE = 0.02
+
+# rest before the first input edge, so that the operating point is met at rest
+LEAD = deck_module.START
+
+# flip-flop: least half period of the clock train; the data input moves in the middle
+# of each low phase with an edge of DATA_SLEW
+HALF_PERIOD_LEAST = 400e-12
+DATA_SLEW = 10e-12
+
+
+class ChainError(RuntimeError):
+    pass
+
+
+def opposite(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def settle_limit(previous, current):
+    """Largest change between two runs' delays that counts as settled."""
+    return max(SETTLE_FLOOR, SETTLE_SHARE * abs(current))
+
+
+def has_settled(previous, current):
+    """True when every edge's delay moved by no more than its limit; both map edge to delay."""
+    if set(previous) != set(current):
+        raise ChainError(f"runs measured edges {sorted(previous)} and then {sorted(current)}")
+    return all(abs(current[edge] - previous[edge]) <= settle_limit(previous[edge], current[edge])
+               for edge in current)
+
+
+# ---------------------------------------------------------------------------
+# Input edges
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Profile:
+    """One input edge from rail to rail, its times taken from its 50% point."""
+    direction: str
+    times:     tuple
+    levels:    tuple
+
+    @property
+    def lead(self):
+        return -self.times[0]
+
+    @property
+    def tail(self):
+        return self.times[-1]
+
+
+def ramp_profile(direction, slew, vdd):
+    """A straight ramp whose slew thresholds are slew apart."""
+    if not (math.isfinite(slew) and slew > 0.0):
+        raise ChainError(f"input slew {slew!r} is not a positive time")
+    half = 0.5 * deck_module.ramp_time(slew)
+    levels = (0.0, vdd) if direction == "rise" else (vdd, 0.0)
+    return Profile(direction, (-half, half), levels)
+
+
+def shift_and_clip(times, levels, delay, input_time, direction, vdd, band=SINK_BAND):
+    """A sink's edge moved left by the run's delay and clipped to 0 and vdd, as the
+    next run's input edge, with its times taken from input_time.
+
+    The edge starts at the last sample before its 50% point that lies within band of
+    the rail it leaves, and both ends are set to their rails exactly.
+    """
+    times = np.asarray(times, dtype=float) - delay - input_time
+    levels = np.clip(np.asarray(levels, dtype=float), 0.0, vdd)
+    if times.size < 3 or times.size != levels.size:
+        raise ChainError("the sink's edge holds too few samples to drive a run")
+    start_rail, end_rail = (0.0, vdd) if direction == "rise" else (vdd, 0.0)
+    middle = THRESHOLDS["delay_out"] * vdd
+    past = (levels >= middle) if direction == "rise" else (levels <= middle)
+    if not past.any():
+        raise ChainError("the sink's edge never crosses its delay threshold")
+    crossing = int(np.argmax(past))
+    resting = np.nonzero(np.abs(levels[:crossing] - start_rail) <= band * vdd)[0]
+    if resting.size == 0:
+        raise ChainError("the sink's edge does not start at rest on its rail")
+    if abs(levels[-1] - end_rail) > band * vdd:
+        raise ChainError(f"the sink's edge ends at {levels[-1]:.4f} V, not within "
+                         f"{band:.2%} of its rail")
+    first = int(resting[-1])
+    kept_times = times[first:]
+    kept_levels = levels[first:].copy()
+    kept_levels[0], kept_levels[-1] = start_rail, end_rail
+    return Profile(direction, tuple(kept_times.tolist()), tuple(kept_levels.tolist()))
+
+
+def corners(edges, start_level):
+    """PWL corners of an input from (time of 50% point, profile) pairs in time order."""
+    points = [(0.0, start_level)]
+    level = start_level
+    for moment, profile in edges:
+        if profile.levels[0] != level:
+            raise ChainError(f"an input edge at {moment * 1e9:.4g} ns starts at "
+                             f"{profile.levels[0]:g} V, where the input rests at {level:g} V")
+        for offset, value in zip(profile.times, profile.levels):
+            time = moment + offset
+            if time <= points[-1][0]:
+                raise ChainError(f"input edges overlap at {time * 1e9:.4g} ns")
+            points.append((time, value))
+        level = profile.levels[-1]
+    return points
+
+
+# ---------------------------------------------------------------------------
+# Guide from the estimate
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Guide:
+    """What the estimate gives a chain: the fixed-point input slew of each input edge,
+    and the delay to the sink and sink slew of each output edge."""
+    input_slew: dict
+    delay:      dict
+    slew:       dict
+
+    def span(self, output_edge, factor=1.0):
+        return factor * (self.delay[output_edge] + SPAN_SLEWS * self.slew[output_edge])
+
+    def step(self, net, share=STEP_RAMP_SHARE):
+        """Largest time step of every run of the net, a share of its fastest edge's ramp."""
+        fastest = min(list(self.input_slew.values()) + list(self.slew.values()))
+        step = share * deck_module.ramp_time(fastest)
+        return min(max(step, step_check.STEP_LEAST), step_check.STEP_MOST)
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    """Figures of one run, by output edge: delay and slew at the driver pin and sink."""
+    number:   int
+    figures:  dict
+    windows:  int = 1       # how many times the window was sized before it held the edges
+    sim_seconds: float = 0.0
+
+
+@dataclass
+class Chain:
+    net:      object
+    edges:    tuple          # output edges that this chain measures
+    runs:     list = field(default_factory=list)
+    error:    str = None
+    transients: int = 0
+    sim_seconds: float = 0.0
+    step:     float = None
+    plan:     dict = None        # input edges and windows of the last run
+
+    @property
+    def name(self):
+        return f"{self.net.name} {'+'.join(self.edges)}"
+
+    @property
+    def settled(self):
+        return self.error is None and len(self.runs) >= 2
+
+    def delays(self, run):
+        return {edge: run.figures[edge]["sink"]["delay"] for edge in self.edges}
+
+
+def state_alters(net, state):
+    alters = []
+    for pin, level in state:
+        value = net.vdd * level
+        alters += deck_module.vector_pwl_alters(pin, [(0.0, value), (1.0, value)])
+    return alters
+
+
+def run_point(net, plan, step, stop_edge, tag, source=None, driver=None, sink=None):
+    """A pool point for one run of a plan of input edges.
+
+    plan holds the input's PWL corners, the side alters, the measured windows and the
+    time after which the run may stop.
+    """
+    options = {"source": source or net_module.input_node(net, 1),
+               "driver": driver or net_module.driver_node(1),
+               "sink": sink or net_module.sink_node(1, 1),
+               "vdd": net.vdd, "thresholds": THRESHOLDS, "settle": SINK_BAND,
+               "edges": plan["windows"], "code": waveform.digest()}
+    node = options["sink"]
+    if stop_edge == "rise":
+        condition = f"v({node}) gt {(1.0 - SINK_BAND) * net.vdd:.6g}"
+    else:
+        condition = f"v({node}) lt {SINK_BAND * net.vdd:.6g}"
+    return pool.Point(alters=plan["alters"], stop=plan["stop"], step=step, measure="chain",
+                      options=options, tag=tag,
+                      stop_when=f"time gt {plan['last']:.6g} when {condition}")
+
+
+def combinational_plan(net, chain_edges, profiles, guide, factor):
+    """Input edges of one run of a combinational chain, one per measured edge.
+
+    profiles maps each measured output edge to the input edge that makes it.
+    """
+    state = net.edge(chain_edges[0]).state
+    order = list(chain_edges)
+    # the input rests where its first edge starts; an inverting chain alternates
+    if len(order) == 2 and profiles[order[0]].levels[0] != 0.0:
+        order.reverse()
+    moment = LEAD + profiles[order[0]].lead
+    edges, windows = [], []
+    for position, output_edge in enumerate(order):
+        profile = profiles[output_edge]
+        if position:
+            moment += profile.lead
+        edges.append((moment, profile))
+        windows.append({"from": moment - profile.lead, "source_direction": profile.direction,
+                        "sink_direction": output_edge, "edge": output_edge, "at": moment})
+        moment += guide.span(output_edge, factor)
+    stop = moment
+    for window, following in zip(windows, windows[1:] + [None]):
+        window["to"] = following["from"] if following else stop
+    alters = state_alters(net, state)
+    alters += deck_module.vector_pwl_alters(net.related_pin,
+                                            corners(edges, profiles[order[0]].levels[0]))
+    return {"alters": alters, "windows": windows, "stop": stop,
+            "last": windows[-1]["at"], "order": order}
+
+
+def clocked_plan(net, profiles, guide, factor):
+    """Clock train of a flip-flop run: a rise that stores a zero, then a rise that
+    captures a one and one that captures a zero, a period apart.
+
+    Every clock rise takes the rising profile and every fall the falling one. The data
+    input moves in the middle of each low phase, when the last edge has settled.
+    """
+    rise, fall = profiles["rise"], profiles["fall"]
+    half = max(guide.span("rise", factor), guide.span("fall", factor), HALF_PERIOD_LEAST)
+    start = LEAD + rise.lead
+    rises = [start + 2 * half * number for number in range(3)]
+    edges = []
+    for moment in rises:
+        edges.append((moment, rise))
+        edges.append((moment + half, fall))
+    data = net.edge("rise").state, net.edge("fall").state
+    (data_pin, one), = data[0]
+    (_, zero), = data[1]
+    ramp = deck_module.ramp_time(DATA_SLEW)
+    levels = [net.vdd * zero, net.vdd * one, net.vdd * zero]
+    data_corners = [(0.0, levels[0])]
+    for number, level in enumerate(levels[1:]):
+        moment = rises[number] + 1.5 * half
+        data_corners += [(moment, data_corners[-1][1]), (moment + ramp, level)]
+
+    windows = []
+    for number, output_edge in ((1, "rise"), (2, "fall")):
+        moment = rises[number]
+        windows.append({"from": moment - rise.lead, "source_direction": "rise",
+                        "sink_direction": output_edge, "edge": output_edge, "at": moment})
+    windows[0]["to"] = windows[1]["from"]
+    stop = rises[2] + half
+    windows[1]["to"] = stop
+    alters = deck_module.vector_pwl_alters(data_pin, data_corners)
+    alters += deck_module.vector_pwl_alters(net.related_pin, corners(edges, 0.0))
+    return {"alters": alters, "windows": windows, "stop": stop, "last": rises[2],
+            "order": ["rise", "fall"]}
+
+
+def first_profiles(net, chain_edges, guide):
+    """Straight ramps at the fixed-point slews, keyed by the output edge they make."""
+    profiles = {}
+    for output_edge in chain_edges:
+        input_edge = net.edge(output_edge).input_edge
+        profiles[output_edge] = ramp_profile(input_edge, guide.input_slew[input_edge], net.vdd)
+    if net.edge_triggered:
+        profiles = {"rise": ramp_profile("rise", guide.input_slew["rise"], net.vdd),
+                    "fall": ramp_profile("fall", guide.input_slew["rise"], net.vdd)}
+    return profiles
+
+
+def next_profiles(net, result, plan):
+    """Each measured sink edge shifted and clipped, keyed by the output edge it will make."""
+    profiles = {}
+    for window, figures in zip(plan["windows"], result["edges"]):
+        edge = window["edge"]
+        times, levels = figures["samples"]
+        profile = shift_and_clip(times, levels, figures["sink"]["delay"], window["at"], edge,
+                                 net.vdd)
+        if net.edge_triggered:
+            profiles[edge] = profile
+        elif net.sense == "negative_unate":
+            profiles[opposite(edge)] = profile
+        else:
+            profiles[edge] = profile
+    return profiles
+
+
+def chain_job(chain, deck, guide, runs=RUNS, lengthenings=LENGTHENINGS):
+    """Job for the pool's scheduler: runs the chain until its delays settle.
+
+    The chain's runs, or its error, are left in chain. A run whose window closes before
+    a sink has settled is made again with every span doubled, up to lengthenings times.
+    """
+    net = chain.net
+    step = guide.step(net)
+    profiles = first_profiles(net, chain.edges, guide)
+    factor = 1.0
+    number = 1
+    while number <= runs:
+        try:
+            if net.edge_triggered:
+                plan = clocked_plan(net, profiles, guide, factor)
+            else:
+                plan = combinational_plan(net, chain.edges, profiles, guide, factor)
+        except ChainError as error:
+            # edges that overlap need longer spans, as a sink that has not settled does
+            if factor >= 2 ** lengthenings:
+                chain.error = f"{chain.name}: run {number}: {error}"
+                return
+            factor *= 2.0
+            continue
+        stop_edge = plan["windows"][-1]["sink_direction"]
+        point = run_point(net, plan, step, stop_edge, tag=(chain.name, number))
+        outcome, = yield chain.name, deck, [point]
+        if not outcome.cached:
+            chain.transients += outcome.attempts
+            chain.sim_seconds += outcome.sim_seconds
+        if outcome.error is not None:
+            chain.error = f"{chain.name}: run {number}: {outcome.error}"
+            return
+        edges = outcome.result["edges"]
+        short = [window["edge"] for window, figures in zip(plan["windows"], edges)
+                 if figures["short"]]
+        if short:
+            if factor >= 2 ** lengthenings:
+                levels = ", ".join(f"{window['edge']} at {figures['last_level']:.1%} of the swing"
+                                   for window, figures in zip(plan["windows"], edges)
+                                   if figures["short"])
+                chain.error = (f"{chain.name}: run {number}: the first sink has not settled in a "
+                               f"window lengthened {lengthenings} times ({levels})")
+                return
+            factor *= 2.0
+            continue
+
+        figures = {window["edge"]: {"driver": found["driver"], "sink": found["sink"]}
+                   for window, found in zip(plan["windows"], edges)}
+        chain.runs.append(Run(number, figures, windows=int(round(math.log2(factor))) + 1,
+                              sim_seconds=0.0 if outcome.cached else outcome.sim_seconds))
+        chain.step, chain.plan = step, plan
+        if len(chain.runs) >= 2 and has_settled(chain.delays(chain.runs[-2]),
+                                                chain.delays(chain.runs[-1])):
+            return
+        if number == runs:
+            last, before = chain.delays(chain.runs[-1]), chain.delays(chain.runs[-2])
+            text = ", ".join(f"{edge} {before[edge] * 1e12:.4f} ps then {last[edge] * 1e12:.4f} ps"
+                             for edge in chain.edges)
+            chain.error = f"{chain.name}: not settled after {runs} runs ({text})"
+            return
+        try:
+            profiles = next_profiles(net, outcome.result, plan)
+        except ChainError as error:
+            chain.error = f"{chain.name}: run {number}: {error}"
+            return
+        number += 1

@@ -1,0 +1,500 @@
+# ---------------------------------------------------------------------------
+# test_reference.py  Reference nets, fixed-point estimates and checks
+# ---------------------------------------------------------------------------
+
+import json
+import os
+from dataclasses import replace
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from jiload import kit
+from jiload.characterize import deck
+from jiload.corners import corner as find_corner
+from jiload.extract.cells import extract_all
+from jiload.liberty import reader
+from jiload.reference import chain, check, estimate
+from jiload.reference import net as net_module
+from jiload.reference import opensta
+from jiload.reference import run as run_module
+from jiload.spice import models, pool
+from jiload.spice.ngspice import COMMAND_LIMIT, NgspiceError, Session
+from jiload.sta import dcalc as sta_dcalc
+from jiload.wires import wireload as wireload_module
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "reference"
+LIBERTY = ROOT / "lib" / "jiload__tt_025C_1v80.lib"
+TT = find_corner("tt_025C_1v80")
+PS = 1e-12
+
+
+@pytest.fixture(scope="module")
+def project():
+    return reader.library_view(LIBERTY)
+
+
+@pytest.fixture(scope="module")
+def states():
+    return net_module.read_states(CASES / "states.json")
+
+
+@pytest.fixture(scope="module")
+def wireload():
+    return wireload_module.load(CASES / "wireload.json")
+
+
+def built(project, states, wireload, cell, group="jiload_met1", fanout=4, length=None):
+    return net_module.build(cell, group, fanout, project, states, wireload, length)
+
+
+# ---------------------------------------------------------------------------
+# Nets and side states
+# ---------------------------------------------------------------------------
+
+def test_fa1_sum_runs_one_chain_an_edge(project, states, wireload):
+    net = built(project, states, wireload, "fa_1")
+    assert net.sense == "positive_unate"
+    assert dict(net.edge("rise").state) == {"B": 1, "CIN": 1}
+    assert dict(net.edge("fall").state) == {"B": 0, "CIN": 0}
+    assert net.chains() == [("rise",), ("fall",)]
+
+
+def test_a21oi_runs_both_edges_in_one_chain(project, states, wireload):
+    net = built(project, states, wireload, "a21oi_1")
+    assert net.sense == "negative_unate"
+    assert net.chains() == [("rise", "fall")]
+    assert dict(net.edge("fall").state) == {"A2": 1, "B1": 0}
+
+
+def test_inverting_arc_in_two_states_fails(project, states, wireload):
+    net = built(project, states, wireload, "a21oi_1")
+    rise, fall = net.edges
+    split = replace(net, edges=(rise, replace(fall, state=(("A2", 0), ("B1", 0)))))
+    with pytest.raises(net_module.NetError, match="different side states"):
+        split.chains()
+
+
+def test_flip_flop_net_is_edge_triggered(project, states, wireload):
+    net = built(project, states, wireload, "dfxtp_1")
+    assert net.edge_triggered and net.timing_type == "rising_edge"
+    assert dict(net.edge("rise").state) == {"D": 1} and dict(net.edge("fall").state) == {"D": 0}
+
+
+def test_missing_and_garbled_states_fail(tmp_path):
+    with pytest.raises(net_module.NetError, match="missing"):
+        net_module.read_states(tmp_path / "states.json")
+    (tmp_path / "states.json").write_text("{ not json")
+    with pytest.raises(net_module.NetError, match="not JSON"):
+        net_module.read_states(tmp_path / "states.json")
+    (tmp_path / "states.json").write_text("[1, 2]")
+    with pytest.raises(net_module.NetError, match="not a table"):
+        net_module.read_states(tmp_path / "states.json")
+
+
+def test_a_state_missing_for_one_edge_fails(project, states, wireload):
+    cut = json.loads(json.dumps(states))
+    del cut["a21oi_1"]["A1->Y"]["rise->fall"]
+    with pytest.raises(net_module.NetError, match="no state for the fall edge"):
+        built(project, cut, wireload, "a21oi_1")
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"state": {"A2": 2, "B1": 0}}, "side state"),
+    ({"state": {"A2": 1}}, "side state"),
+    ({"input_edge": "up"}, "names edges"),
+])
+def test_a_garbled_state_fails(project, states, wireload, change, message):
+    cut = json.loads(json.dumps(states))
+    cut["a21oi_1"]["A1->Y"]["fall->rise"].update(change)
+    with pytest.raises(net_module.NetError, match=message):
+        built(project, cut, wireload, "a21oi_1")
+
+
+def test_a_cell_without_the_arc_fails(project, states, wireload):
+    cut = json.loads(json.dumps(states))
+    del cut["buf_8"]
+    with pytest.raises(net_module.NetError, match="no arcs of buf_8"):
+        built(project, cut, wireload, "buf_8")
+
+
+@pytest.mark.parametrize("fanout", [0, -1, 2.5, True])
+def test_bad_fanouts_fail(project, states, wireload, fanout):
+    with pytest.raises(net_module.NetError, match="fanout"):
+        built(project, states, wireload, "buf_8", fanout=fanout)
+
+
+def test_unknown_cell_and_group_fail(project, states, wireload):
+    with pytest.raises(net_module.NetError, match="none of the studied"):
+        built(project, states, wireload, "inv_1")
+    with pytest.raises(net_module.NetError, match="not one of the project's"):
+        built(project, states, wireload, "buf_8", group="nokit_met1")
+    with pytest.raises(net_module.NetError, match="no layer met9"):
+        built(project, states, wireload, "buf_8", group="jiload_met9")
+
+
+def test_length_follows_the_table_and_can_be_replaced(project, states, wireload):
+    # fanout 4 is an entry of the table, 35.82 um; 2.5 lies halfway between 2 and 3
+    net = built(project, states, wireload, "buf_8", fanout=4)
+    assert net.length == pytest.approx(35.821917, abs=1e-6) and net.length == net.table_length
+    half = built(project, states, wireload, "buf_8", fanout=3)
+    assert half.length == pytest.approx(24.637361, abs=1e-6)
+    longer = built(project, states, wireload, "buf_8", fanout=4, length=72.97)
+    assert longer.length == 72.97 and longer.table_length == net.table_length
+    assert longer.name == "buf_8_met1_fo4_72.97um"
+    with pytest.raises(net_module.NetError, match="length"):
+        built(project, states, wireload, "buf_8", length=-3.0)
+
+
+def test_deck_cuts_each_branch_into_segments(project, states, wireload):
+    net = built(project, states, wireload, "buf_8", group="jiload_li1", fanout=7)
+    # 83.9477 um over 7 branches is 11.99 um, so two segments of 5.996 um each; li1 has
+    # 75.2941 ohm/um, so each segment holds 451.5 ohm
+    netlist = CASES / "buf_8_ports.spice"
+    text = net_module.render(net, netlist, "models.spice", TT, stages=2)
+    resistors = [line.split() for line in text.splitlines() if line.startswith("rw1_1_")]
+    assert len(resistors) == 2
+    assert float(resistors[0][3]) == pytest.approx(75.2941 * 83.9477 / 7 / 2, rel=1e-5)
+    # stage 1's first sink drives stage 2, the other six are loaded receivers
+    assert "xdrv2 n_snk1_1 " in text
+    assert sum(line.startswith("xrcv1_") for line in text.splitlines()) == 6
+    assert sum(line.startswith("xrcv2_") for line in text.splitlines()) == 7
+    load = [line for line in text.splitlines() if line.startswith("crcv1_2_x ")]
+    assert float(load[0].split()[3]) == pytest.approx(net.receiver_load)
+
+
+# ---------------------------------------------------------------------------
+# Fixed-point slew
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("previous, current, settled", [
+    (50.0, 50.049, True), (50.0, 50.051, False), (50.049, 50.0, True), (50.051, 50.0, False),
+    (400.0, 400.199, True), (400.0, 400.201, False), (400.199, 400.0, True),
+    (400.201, 400.0, False),
+])
+def test_slew_rule_takes_the_larger_limit(previous, current, settled):
+    assert estimate.slew_settled({"rise": previous * PS}, {"rise": current * PS}) is settled
+
+
+class StubStage:
+    def __init__(self, in_slew, out_slew):
+        self.in_slew = in_slew
+        self.sinks = (SimpleNamespace(slew=out_slew, wire_delay=0.0),)
+        self.gate_delay = 100 * PS
+
+
+def stub_net():
+    edges = (net_module.Edge("rise", "rise", ()), net_module.Edge("fall", "fall", ()))
+    return net_module.Net("buf_8", "A", "X", "positive_unate", "combinational", "jiload_met1",
+                          4, 35.8, 35.8, 0.89, 84.7e-18, 2.6e-15, ("A",), ("X",), edges)
+
+
+def test_fixed_point_that_never_settles_fails_naming_the_net(monkeypatch):
+    def stages_at(calculator, net, slews):
+        # each step swings the slew between 50 and 150 ps
+        return {edge: StubStage(slews[edge], 200 * PS - slews[edge]) for edge in ("rise", "fall")}
+    monkeypatch.setattr(estimate, "stages_at", stages_at)
+    with pytest.raises(estimate.EstimateError, match="buf_8_met1_fo4: stub: the input slew has "
+                                                     "not settled after 12 steps"):
+        estimate.fixed_point(SimpleNamespace(label="stub"), stub_net(), start=50 * PS)
+
+
+def test_fixed_point_just_inside_and_past_its_rule(monkeypatch):
+    # the sink slew moves towards 80 ps by a tenth of the distance each step
+    def stages_at(calculator, net, slews):
+        return {edge: StubStage(slews[edge], 80 * PS + 0.1 * (slews[edge] - 80 * PS))
+                for edge in ("rise", "fall")}
+    monkeypatch.setattr(estimate, "stages_at", stages_at)
+    # from 80.5 ps: 80.05, then 80.005 (a move of 0.045 ps, inside 0.05 ps)
+    found = estimate.fixed_point(SimpleNamespace(label="stub"), stub_net(), start=80.5 * PS)
+    assert found.steps == 2
+    # from 80.6 ps: 80.06, then 80.006 (0.054 ps, past), then 80.0006
+    found = estimate.fixed_point(SimpleNamespace(label="stub"), stub_net(), start=80.6 * PS)
+    assert found.steps == 3
+
+
+@pytest.fixture(scope="module")
+def calculators(project):
+    kit_library = reader.library_view(kit.kit_liberty(TT))
+    return {cell: estimate.calculators(project, kit_library, "jiload_met1", cell)
+            for cell in ("dfxtp_1", "a21oi_1")}
+
+
+def test_flip_flop_estimates_both_edges_at_the_rising_sink_slew(project, states, wireload,
+                                                                 calculators):
+    net = built(project, states, wireload, "dfxtp_1")
+    found = estimate.fixed_point(calculators["dfxtp_1"]["project"], net)
+    assert list(found.input_slew) == ["rise"]
+    clock = found.input_slew["rise"]
+    assert found.stages["rise"].in_slew == clock and found.stages["fall"].in_slew == clock
+    rising_sink = found.stages["rise"].sinks[0].slew
+    assert abs(rising_sink - clock) <= estimate.slew_limit(clock)
+    # the falling Q slew is far from it, so using it would move tpHL
+    assert found.stages["fall"].sinks[0].slew < 0.7 * clock
+
+
+def test_inverting_arc_feeds_the_rising_sink_to_the_rising_input(project, states, wireload,
+                                                                 calculators):
+    net = built(project, states, wireload, "a21oi_1")
+    found = estimate.fixed_point(calculators["a21oi_1"]["project"], net)
+    # the falling output comes from the rising input
+    assert found.stages["fall"].in_slew == found.input_slew["rise"]
+    assert found.stages["rise"].in_slew == found.input_slew["fall"]
+    for edge in ("rise", "fall"):
+        assert abs(found.stages[edge].sinks[0].slew - found.input_slew[edge]) <= \
+            estimate.slew_limit(found.input_slew[edge])
+    kit_found = estimate.at_slews(calculators["a21oi_1"]["kit"], net, found.input_slew)
+    assert kit_found.input_slew == found.input_slew
+
+
+def test_cell_missing_from_the_project_is_estimated_on_the_kit_only(monkeypatch, project):
+    original = reader.cell_names
+
+    def names(library):
+        found = original(library)
+        return [name for name in found if name != kit.full_name("buf_8")] \
+            if library is project else found
+    monkeypatch.setattr(reader, "cell_names", names)
+    inputs = SimpleNamespace(project=project, kit_lib=reader.library_view(kit.kit_liberty(TT)),
+                             states=net_module.read_states(CASES / "states.json"),
+                             wireload=wireload_module.load(CASES / "wireload.json"), corner=TT)
+    item = run_module.prepare(inputs, "buf_8", "jiload_met1", 2)
+    assert item.primary == "kit" and list(item.estimates) == ["kit"]
+    assert "estimated on the kit's Liberty only" in item.notes[0]
+
+
+# ---------------------------------------------------------------------------
+# Judgement, runs and changes
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("reference, value, holds", [
+    (100.0, 104.99, True), (100.0, 105.01, False), (100.0, 95.01, True), (100.0, 94.99, False),
+    (20.0, 21.99, True), (20.0, 22.01, False), (20.0, 18.01, True), (20.0, 17.99, False),
+])
+def test_stage_limit_is_five_percent_or_two_ps(reference, value, holds):
+    rows = run_module.judged({"x": reference * PS}, {"x": value * PS})
+    assert rows["x"]["holds"] is holds
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (1.0, 3.0, "b"), (3.0, 1.0, "a"), (-3.0, 1.0, "a"), (1.0, -3.0, "b")])
+def test_worst_picks_the_largest_share_of_the_limit(first, second, expected):
+    rows = {"a": {"error": first * PS, "limit": 2 * PS}, "b": {"error": second * PS, "limit": 2 * PS}}
+    assert run_module.worst(rows) == expected
+    with pytest.raises(run_module.ReferenceError):
+        run_module.worst({})
+
+
+def test_means_from_both_edges():
+    values = run_module.with_means({
+        "rise": {"driver_delay": 300 * PS, "sink_delay": 310 * PS, "sink_slew": 90 * PS},
+        "fall": {"driver_delay": 200 * PS, "sink_delay": 206 * PS, "sink_slew": 60 * PS}})
+    assert values["mean to pin"] == pytest.approx(250 * PS)
+    assert values["mean to sink"] == pytest.approx(258 * PS)
+    assert values["tpHL to sink"] == 206 * PS and values["sink slew, rise"] == 90 * PS
+
+
+def test_runs_taken_and_change_from_the_ramp_of_a_recorded_net():
+    recorded = json.loads((CASES / "a21oi_1_met1_fo4_net.json").read_text())
+    entry, = recorded["nets"]
+    runs = [chain.Run(item["number"], item["figures"]) for item in entry["chains"][0]["runs"]]
+    delays = [{edge: item.figures[edge]["sink"]["delay"] for edge in ("rise", "fall")}
+              for item in runs]
+    # run 3 to 4: fall 204.50859 to 204.56502 ps (0.0564, within 0.1023 ps), rise 323.41779
+    # to 323.44908 ps (0.0313, within 0.1617 ps); run 2 to 3 moved the fall by 0.4266 ps
+    assert len(runs) == 4
+    assert not chain.has_settled(delays[1], delays[2])
+    assert chain.has_settled(delays[2], delays[3])
+    moved = run_module.changes(SimpleNamespace(runs=runs, edges=("rise", "fall")))
+    # fall: 204.56502 - 194.28680 ps and 172.44868 - 151.54322 ps of slew
+    assert moved["fall"]["delay"] / PS == pytest.approx(10.27822, abs=1e-4)
+    assert moved["fall"]["slew"] / PS == pytest.approx(20.90546, abs=1e-4)
+    # rise: 323.44908 - 313.46194 ps and 343.46836 - 338.53160 ps
+    assert moved["rise"]["delay"] / PS == pytest.approx(9.98714, abs=1e-4)
+    assert moved["rise"]["slew"] / PS == pytest.approx(4.93676, abs=1e-4)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (dict(cell=None, fixed_set=False, bench=False), "give a cell"),
+    (dict(cell="a21oi_1", fixed_set=True, bench=False), "give a cell"),
+    (dict(cell="a21oi_1", group=None, fixed_set=False, bench=False), "needs a cell"),
+    (dict(cell=None, fixed_set=True, bench=False, length=30.0), "one net only"),
+])
+def test_bad_command_lines_fail(arguments, message):
+    values = dict(cell=None, group="jiload_met1", fanout=4, length=None, fixed_set=False,
+                  bench=False, step_check=False)
+    values.update(arguments)
+    with pytest.raises(run_module.ReferenceError, match=message):
+        run_module.plan_of(SimpleNamespace(**values))
+
+
+def test_fixed_set_runs_the_checks():
+    nets, checked, step_check = run_module.plan_of(SimpleNamespace(
+        cell=None, group=None, fanout=None, length=None, fixed_set=True, bench=False,
+        step_check=False))
+    assert len(nets) == 7 and step_check
+    assert ("buf_8", "jiload_li1", "last") in checked
+
+
+# ---------------------------------------------------------------------------
+# Seven-stage agreement and time-step rows
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("emulated, direct, passed", [
+    # 1% of 100 ps is 1 ps, the larger
+    (100.99, 100.0, True), (101.01, 100.0, False), (99.01, 100.0, True), (98.99, 100.0, False),
+    # 0.5 ps is the larger below 50 ps
+    (30.49, 30.0, True), (30.51, 30.0, False), (29.51, 30.0, True), (29.49, 30.0, False),
+])
+def test_seven_stage_bound(emulated, direct, passed):
+    rows = check.agreement({"rise": emulated * PS}, {"rise": direct * PS})
+    assert rows[0]["passed"] is passed
+
+
+def test_seven_stage_rows_with_a_mean():
+    rows = check.agreement({"rise": 300 * PS, "fall": 200 * PS}, {"rise": 302 * PS, "fall": 199 * PS})
+    assert [row["figure"] for row in rows] == ["tpHL", "tpLH", "mean"]
+    assert rows[2]["difference"] / PS == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("emulated, direct", [
+    ({"rise": 1e-10}, {"fall": 1e-10}), ({}, {}), ({"rise": float("nan")}, {"rise": 1e-10}),
+    ({"rise": -1e-10}, {"rise": 1e-10})])
+def test_seven_stage_refuses_missing_or_garbled_delays(emulated, direct):
+    with pytest.raises(check.CheckError):
+        check.agreement(emulated, direct)
+
+
+def test_step_rows_refuse_a_missing_figure():
+    coarse = {"rise": {"driver": {"delay": 1e-10, "slew": 5e-11}, "sink": {"delay": 1e-10, "slew": 5e-11}}}
+    fine = {"rise": {"driver": {"delay": 1e-10, "slew": 5e-11}, "sink": {"delay": 1e-10}}}
+    with pytest.raises(check.CheckError, match="sink slew"):
+        check.step_rows(coarse, fine)
+    rows = check.step_rows(coarse, coarse)
+    assert max(row["share"] for row in rows) == 0.0
+
+
+def test_step_check_past_its_limit_fails():
+    coarse = {"rise": {"driver": {"delay": 100 * PS, "slew": 50 * PS},
+                       "sink": {"delay": 100 * PS, "slew": 50 * PS}}}
+    fine = json.loads(json.dumps(coarse))
+    fine["rise"]["sink"]["slew"] = 50.2 * PS
+    item = SimpleNamespace(settled=True, plan={"windows": [{"sink_direction": "rise", "edge": "rise"}]},
+                           step=2 * PS,
+                           runs=[SimpleNamespace(figures=coarse)], net=None, edges=("rise",),
+                           name="stub")
+    record = {}
+    job = check.step_job(item, "deck", record)
+    original = chain.run_point
+    try:
+        chain.run_point = lambda *arguments, **options: "point"
+        next(job)
+        with pytest.raises(StopIteration):
+            job.send([pool.Outcome(None, result={"edges": [dict(fine["rise"], short=False)]})])
+    finally:
+        chain.run_point = original
+    assert record["worst"] == pytest.approx(2.0)
+    assert "sink slew moves" in record["error"]
+
+
+# ---------------------------------------------------------------------------
+# OpenSTA
+# ---------------------------------------------------------------------------
+
+def test_opensta_drivers_carry_the_fixed_point(project, states, wireload):
+    flop = built(project, states, wireload, "dfxtp_1")
+    gate = built(project, states, wireload, "a21oi_1")
+    drivers = opensta.drivers_for([flop, gate], {flop.name: {"rise": 120 * PS},
+                                                 gate.name: {"rise": 300 * PS, "fall": 150 * PS}},
+                                  1e-9)
+    assert drivers[flop.name].slews == {"rise": pytest.approx(0.12), "fall": pytest.approx(0.12)}
+    assert drivers[gate.name].slews == {"rise": pytest.approx(0.3), "fall": pytest.approx(0.15)}
+    assert drivers[flop.name].timing_type == "rising_edge"
+
+
+def test_flip_flop_run_fails_when_a_clock_takes_its_slew(tmp_path, project, states, wireload,
+                                                         monkeypatch):
+    net = built(project, states, wireload, "dfxtp_1")
+    settings = reader.library_settings(project)
+    slews = {net.name: {"rise": 120 * PS}}
+    found = opensta.run([LIBERTY], settings["name"], [net], slews, tmp_path / "plain", settings)
+    assert set(found[net.name]) == {"rise", "fall"}
+
+    # with a clock on the port OpenSTA looks CLK to Q up at the clock's own slew
+    script = tmp_path / "clocked.tcl"
+    script.write_text(sta_dcalc.SCRIPT.read_text().replace(
+        "# one timing group per driver", "create_clock -name clock -period 10 [get_ports p0]\n"
+        "# one timing group per driver"))
+    monkeypatch.setattr(sta_dcalc, "SCRIPT", script)
+    with pytest.raises(opensta.OpenstaError, match="CLK"):
+        opensta.run([LIBERTY], settings["name"], [net], slews, tmp_path / "clocked", settings)
+
+
+# ---------------------------------------------------------------------------
+# ngspice
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def session(tmp_path_factory):
+    working = os.getcwd()
+    try:
+        return Session(str(tmp_path_factory.mktemp("reference_session")))
+    finally:
+        os.chdir(working)
+
+
+def test_a_command_past_the_limit_fails(session):
+    session.command("echo " + "x" * (COMMAND_LIMIT - 5))
+    with pytest.raises(NgspiceError, match="past the 1023"):
+        session.command("echo " + "x" * (COMMAND_LIMIT - 4))
+
+
+def test_a_long_pwl_reaches_the_source_whole(session):
+    session.load("* long pwl\nv_a n_a 0 pwl(0 0 1 0)\nr1 n_a 0 1k\n.end\n")
+    times = np.linspace(100 * PS, 300 * PS, 400)
+    points = [(0.0, 0.0)] + [(moment, 1.8 * (moment - 100 * PS) / (200 * PS)) for moment in times]
+    for command in deck.vector_pwl_alters("A", points):
+        session.command(command)
+    session.tran(1 * PS, 400 * PS, 1 * PS)
+    time, voltage = session.vector("time"), session.vector("n_a")
+    # the last corners hold the top of the ramp, which a cut command would lose
+    assert np.interp(299.5 * PS, time, voltage) == pytest.approx(1.8 * 199.5 / 200, abs=1e-6)
+    assert voltage[-1] == pytest.approx(1.8, abs=1e-9)
+
+
+def test_a_pwl_out_of_order_fails():
+    with pytest.raises(deck.DeckError):
+        deck.vector_pwl_alters("A", [(0.0, 0.0), (2 * PS, 1.0), (1 * PS, 0.0)])
+    with pytest.raises(deck.DeckError):
+        deck.vector_pwl_alters("A", [(0.0, 0.0)])
+
+
+# ---------------------------------------------------------------------------
+# A flip-flop chain in ngspice
+# ---------------------------------------------------------------------------
+
+def test_flip_flop_chain_settles_with_both_edges(tmp_path, project, states, wireload, calculators):
+    summaries, failures = extract_all(["dfxtp_1"], tmp_path / "extracted", tmp_path / "magic")
+    assert not failures, failures
+    netlist = Path(summaries[kit.full_name("dfxtp_1")].netlist)
+    include = models.write(TT, tmp_path / "models")
+    net = built(project, states, wireload, "dfxtp_1", fanout=1)
+    found = estimate.fixed_point(calculators["dfxtp_1"]["project"], net)
+    figures = {edge: found.figures(edge) for edge in ("rise", "fall")}
+    guide = chain.Guide(found.input_slew, {edge: figures[edge]["sink_delay"] for edge in figures},
+                        {edge: figures[edge]["sink_slew"] for edge in figures})
+    text = net_module.render(net, netlist, include, TT, stages=2)
+    item = chain.Chain(net, ("rise", "fall"))
+    with pool.WorkerPool(1, str(tmp_path / "run")) as workers:
+        scheduler = pool.Scheduler(pool.Executor(workers, None))
+        scheduler.add(chain.chain_job(item, text, guide))
+        scheduler.run()
+    assert item.error is None and item.settled
+    last = item.runs[-1].figures
+    assert set(last) == {"rise", "fall"}
+    # the clock reaches Q in some hundreds of picoseconds on both edges
+    for edge in ("rise", "fall"):
+        assert 200 * PS < last[edge]["sink"]["delay"] < 600 * PS

@@ -40,9 +40,10 @@ Each step writes one folder under `build/`, which is never committed.
 | `make lib` | `build/lib/jiload__CORNER.lib` with the wire_load groups `jiload_li1`, `jiload_met1` and `jiload_met2`, `states.json` and the characterisation report |
 | `make roundtrip` | `build/wireload/roundtrip.json`, the wire capacitance and Rpi of each group read back through OpenSTA and Jiload against `wireload.json` |
 | `make dcalc` | `build/dcalc/dcalc.md` and `parity.json`, Jiload's delay calculator against OpenSTA's `report_dcalc` on every arc of the kit's Liberty and of the project's, within 3% |
+| `make reference` | `build/reference/reference.md` and `reference.json`, a fixed set of nets measured in ngspice as one stage of a chain of their own cell, beside Jiload's estimate on the project's Liberty and on the kit's and OpenSTA's `report_dcalc`, with two checks against a directly simulated chain of seven stages |
 | `make mapcheck` | `build/mapcheck/`, a registered design mapped by Yosys onto the written Liberty and timed by OpenSTA on its clock |
 | `make signoff` | `build/signoff/jiload/report.json` |
-| `make bench` | prints the throughput and overhead ratio of the worker pool on the kit grids and on a whole characterisation from a cold start, and the time of the delay calculator against OpenSTA on the placed designs |
+| `make bench` | prints the throughput and overhead ratio of the worker pool on the kit grids and on a whole characterisation from a cold start, the time of the delay calculator against OpenSTA on the placed designs, and the cost of the reference bench on two workers (`build/reference/bench.md`) |
 | `make publish` | copies the Liberty to `lib/` and the short reports to `reports/` |
 
-`jiload dcalc` computes one arc of a cell under a wire_load group and prints every figure of the driver and each sink (doc/dcalc.rst). The steps `study`, `paths` and `sizing` are not built yet and stop with an error. Every part that is not built stands in `signoff/pending` with its reason.
+`jiload dcalc` computes one arc of a cell under a wire_load group and prints every figure of the driver and each sink (doc/dcalc.rst). `jiload reference CELL GROUP FANOUT [--length UM]` measures one net of a studied cell's principal arc in ngspice as a stage of an infinite chain of that cell, and prints it beside Jiload's and OpenSTA's estimates of the same net, each judged by the stage limit of 5% or 2 ps (doc/reference.rst). The steps `study`, `paths` and `sizing` are not built yet and stop with an error. Every part that is not built stands in `signoff/pending` with its reason.
