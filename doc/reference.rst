@@ -117,7 +117,13 @@ source in the same ngspice session. The edge starts at the last sample
 before its 50% point that lies within 0.5% of VDD of the rail it leaves, and
 ends at the first sample after its last 50% crossing that lies within 0.5%
 of the rail it reaches. Both ends are set to their rails exactly, so each
-input rests at 0 V or VDD before and after its edge.
+input rests at 0 V or VDD before and after its edge. The edge is then
+resampled on a uniform grid at 2% of its own 0 to 100% time, and never finer
+than the run's time step. Every PWL corner is a breakpoint of the
+simulator, so with the samples kept whole each run's corners reappear among
+the next run's samples: the runs of a21oi_1 on ``jiload_li1`` at fanout 3
+grew from 0.35 s to 9.7 s by the fourth, and with the grid they stayed near
+0.7 s with delays within 0.03 ps of the whole samples.
 
 ngspice's shared library cuts a command at 1024 bytes without a message,
 which holds some 25 corners of a PWL written out in an ``alter``. The corners
@@ -166,14 +172,19 @@ and a figure that moves past its limit fails the net.
 ===========
 
 dfxtp_1's clock is a fixed train (DR-8). A first rise stores D = 0, and two
-rises a period later capture a one and then a zero, which give tpLH and tpHL
-in every run. Every clock rise has the shape of the previous run's shifted Q
-rising sink, and every fall that of the Q falling sink. The half period is
-the larger of the two edges' spans and 400 ps, so that Q and its sinks settle
-before the clock falls. D moves with a 10 ps edge in the middle of each low
-phase, and the receivers' D pins share the driver's D source, so the
-receivers capture too. A train built from the previous run's Q edges alone
+rises a period apart after it capture a one and then a zero, which give tpLH
+and tpHL in every run. Every clock rise has the shape of the previous run's
+shifted Q rising sink, and every fall, half a period after its rise, that of
+the Q falling sink. A train built from the previous run's Q edges alone
 would lose half its edges at each run.
+
+D moves with a 10 ps edge once the estimate's delay to the sink and two sink
+slews have passed after a rise, so the receivers, whose D pins share the
+driver's D source, capture too. It then rests 1.05 ns before the next rise,
+as in the characteriser's clock-to-output points, because the delay still
+moves by 0.2 ps between data that moved 0.7 and 1 ns before the edge. The
+period is the longer of the slower edge's span and that rest, each with the
+next rise's lead, so that Q and its sinks settle before the next rise.
 
 5 Checks
 ========

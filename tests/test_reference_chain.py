@@ -276,20 +276,24 @@ def test_clock_train_captures_a_one_and_a_zero():
     assert profiles["fall"].times == profiles["rise"].times
     assert profiles["fall"].levels == (VDD, 0.0)
     plan = chain.clocked_plan(net, profiles, guide(), 1.0)
-    half = max(guide().span("rise"), guide().span("fall"), chain.HALF_PERIOD_LEAST)
+    # the data moves 150 + 2 x 90 ps after a rise, in 16.7 ps, and rests 1.05 ns before
+    # the next rise's ramp starts 83.3 ps ahead of its 50% point; that is longer than the
+    # rising span of 150 + 5 x 90 ps
+    moves = 330 * PS
+    period = moves + 10 * PS / 0.6 + 1050 * PS + profiles["rise"].lead
     rises = [window["at"] for window in plan["windows"]]
-    assert rises[1] - rises[0] == pytest.approx(2 * half)
+    assert rises[1] - rises[0] == pytest.approx(period)
     assert [window["sink_direction"] for window in plan["windows"]] == ["rise", "fall"]
 
     # the data input: zero for the first rise, one for the second, zero for the third
-    data = [command for command in plan["alters"] if "pwl_d" in command and "[" in command
-            and "=" in command and command.startswith("let pwl_d[")]
+    data = [command for command in plan["alters"] if command.startswith("let pwl_d[")]
     values = [float(command.split("=")[1]) for command in data]
-    levels = values[1::2]
-    moments = values[0::2]
-    assert levels[0] == 0.0 and levels[-1] == 0.0 and VDD in levels
-    first_rise = rises[0] - 2 * half
-    assert any(first_rise < moment < rises[0] - 0.25 * half for moment in moments)
+    moments, levels = values[0::2], values[1::2]
+    assert levels == [0.0, 0.0, VDD, VDD, 0.0]
+    first_rise = rises[0] - period
+    assert moments[1] == pytest.approx(first_rise + moves)
+    assert moments[3] == pytest.approx(rises[0] + moves)
+    assert rises[1] - (moments[4]) == pytest.approx(1050 * PS + profiles["rise"].lead)
 
 
 def test_flip_flop_chain_reports_both_edges():
@@ -338,3 +342,18 @@ def test_worker_refuses_a_window_with_too_few_samples():
     options["edges"][0].update({"from": 2000 * PS, "to": 2001 * PS})
     with pytest.raises(measure.MeasureError):
         waveform.chain_edges(vectors.__getitem__, options)
+
+
+def test_resampling_keeps_the_rails_and_interpolates():
+    times = np.array([0.0, 1.0, 2.5, 4.0, 7.0]) * PS
+    levels = [0.0, 0.3, 0.9, 1.5, VDD]
+    profile = chain.shift_and_clip(times, levels, 0.0, 2.5 * PS, "rise", VDD, spacing=2 * PS)
+    # a grid of 2 ps from -2.5 ps and the last sample at 4.5 ps
+    assert [value / PS for value in profile.times] == pytest.approx([-2.5, -0.5, 1.5, 3.5, 4.5])
+    # at 1.5 ps past the 50% point (4.0 ps in the run) the level is the sample's 1.5 V;
+    # at -0.5 ps (2.0 ps) it lies 2/3 of the way from 0.3 V to 0.9 V
+    assert profile.levels[1] == pytest.approx(0.3 + 0.6 * 1.0 / 1.5)
+    assert profile.levels[2] == pytest.approx(1.5)
+    assert profile.levels[0] == 0.0 and profile.levels[-1] == VDD
+    with pytest.raises(chain.ChainError, match="spacing"):
+        chain.shift_and_clip(times, levels, 0.0, 2.5 * PS, "rise", VDD, spacing=0.0)

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from jiload.characterize import deck as deck_module
-from jiload.characterize import step_check
+from jiload.characterize import step_check, timing
 from jiload.reference import net as net_module
 from jiload.spice import pool, waveform
 
@@ -38,10 +38,13 @@ STEP_RAMP_SHARE = 0.02
 # rest before the first input edge, so that the operating point is met at rest
 LEAD = deck_module.START
 
-# flip-flop: least half period of the clock train; the data input moves in the middle
-# of each low phase with an edge of DATA_SLEW
-HALF_PERIOD_LEAST = 400e-12
+# flip-flop: the data input moves with an edge of DATA_SLEW once the sinks are this many
+# sink slews past their delay, and rests as long before the next clock rise as in the
+# characteriser's clock-to-output points, because the clock to Q delay still moves by
+# 0.2 ps between data that moved 0.7 and 1 ns before the edge
 DATA_SLEW = 10e-12
+DATA_AFTER_SLEWS = 2.0
+DATA_CLEAR = timing.CLOCKED_START - timing.PRESET_DATA
 
 
 class ChainError(RuntimeError):
@@ -94,12 +97,17 @@ def ramp_profile(direction, slew, vdd):
     return Profile(direction, (-half, half), levels)
 
 
-def shift_and_clip(times, levels, delay, input_time, direction, vdd, band=SINK_BAND):
+def shift_and_clip(times, levels, delay, input_time, direction, vdd, band=SINK_BAND,
+                   spacing=None):
     """A sink's edge moved left by the run's delay and clipped to 0 and vdd, as the
     next run's input edge, with its times taken from input_time.
 
     The edge starts at the last sample before its 50% point that lies within band of
-    the rail it leaves, and both ends are set to their rails exactly.
+    the rail it leaves, and both ends are set to their rails exactly. With a spacing the
+    edge is then resampled on a uniform grid from its start, because every corner of a
+    PWL source is a breakpoint: kept whole, the corners of each run's input reappear
+    among the next run's samples, and the runs of a21oi_1 on li1 at fanout 3 grew from
+    0.35 s to 9.7 s by the fourth.
     """
     times = np.asarray(times, dtype=float) - delay - input_time
     levels = np.clip(np.asarray(levels, dtype=float), 0.0, vdd)
@@ -121,6 +129,14 @@ def shift_and_clip(times, levels, delay, input_time, direction, vdd, band=SINK_B
     kept_times = times[first:]
     kept_levels = levels[first:].copy()
     kept_levels[0], kept_levels[-1] = start_rail, end_rail
+    if spacing is not None:
+        if not (math.isfinite(spacing) and spacing > 0.0):
+            raise ChainError(f"resampling spacing {spacing!r} is not a positive time")
+        count = max(int(math.ceil((kept_times[-1] - kept_times[0]) / spacing - 1e-9)), 1)
+        grid = kept_times[0] + spacing * np.arange(count)
+        grid = np.append(grid, kept_times[-1])
+        kept_levels = np.interp(grid, kept_times, kept_levels)
+        kept_times = grid
     return Profile(direction, tuple(kept_times.tolist()), tuple(kept_levels.tolist()))
 
 
@@ -262,34 +278,37 @@ def clocked_plan(net, profiles, guide, factor):
     """Clock train of a flip-flop run: a rise that stores a zero, then a rise that
     captures a one and one that captures a zero, a period apart.
 
-    Every clock rise takes the rising profile and every fall the falling one. The data
-    input moves in the middle of each low phase, when the last edge has settled.
+    Every clock rise takes the rising profile and every fall the falling one, half a
+    period after the rise. The data input moves once the receivers, whose data pins it
+    drives too, have captured, and the period holds the slower edge's span and the next
+    rise's lead, and the data input's rest before the next rise.
     """
     rise, fall = profiles["rise"], profiles["fall"]
-    half = max(guide.span("rise", factor), guide.span("fall", factor), HALF_PERIOD_LEAST)
+    span = max(guide.span("rise", factor), guide.span("fall", factor))
+    ramp = deck_module.ramp_time(DATA_SLEW)
+    moves = factor * max(guide.delay[edge] + DATA_AFTER_SLEWS * guide.slew[edge]
+                         for edge in ("rise", "fall"))
+    period = max(span + rise.lead, moves + ramp + DATA_CLEAR + rise.lead)
     start = LEAD + rise.lead
-    rises = [start + 2 * half * number for number in range(3)]
+    rises = [start + period * number for number in range(3)]
     edges = []
     for moment in rises:
         edges.append((moment, rise))
-        edges.append((moment + half, fall))
-    data = net.edge("rise").state, net.edge("fall").state
-    (data_pin, one), = data[0]
-    (_, zero), = data[1]
-    ramp = deck_module.ramp_time(DATA_SLEW)
-    levels = [net.vdd * zero, net.vdd * one, net.vdd * zero]
-    data_corners = [(0.0, levels[0])]
-    for number, level in enumerate(levels[1:]):
-        moment = rises[number] + 1.5 * half
-        data_corners += [(moment, data_corners[-1][1]), (moment + ramp, level)]
+        edges.append((moment + 0.5 * period, fall))
+    (data_pin, one), = net.edge("rise").state
+    (_, zero), = net.edge("fall").state
+    data_corners = [(0.0, net.vdd * zero)]
+    for moment, level in ((rises[0], one), (rises[1], zero)):
+        data_corners += [(moment + moves, data_corners[-1][1]),
+                         (moment + moves + ramp, net.vdd * level)]
 
     windows = []
     for number, output_edge in ((1, "rise"), (2, "fall")):
         moment = rises[number]
         windows.append({"from": moment - rise.lead, "source_direction": "rise",
                         "sink_direction": output_edge, "edge": output_edge, "at": moment})
+    stop = rises[2] + span
     windows[0]["to"] = windows[1]["from"]
-    stop = rises[2] + half
     windows[1]["to"] = stop
     alters = deck_module.vector_pwl_alters(data_pin, data_corners)
     alters += deck_module.vector_pwl_alters(net.related_pin, corners(edges, 0.0))
@@ -309,14 +328,20 @@ def first_profiles(net, chain_edges, guide):
     return profiles
 
 
-def next_profiles(net, result, plan):
-    """Each measured sink edge shifted and clipped, keyed by the output edge it will make."""
+def next_profiles(net, result, plan, step):
+    """Each measured sink edge shifted, clipped and resampled, keyed by the output edge it
+    will make.
+
+    An edge is resampled at the step's share of its own 0 to 100% time, and never
+    finer than the step.
+    """
     profiles = {}
     for window, figures in zip(plan["windows"], result["edges"]):
         edge = window["edge"]
         times, levels = figures["samples"]
+        spacing = max(step, STEP_RAMP_SHARE * deck_module.ramp_time(figures["sink"]["slew"]))
         profile = shift_and_clip(times, levels, figures["sink"]["delay"], window["at"], edge,
-                                 net.vdd)
+                                 net.vdd, spacing=spacing)
         if net.edge_triggered:
             profiles[edge] = profile
         elif net.sense == "negative_unate":
@@ -388,7 +413,7 @@ def chain_job(chain, deck, guide, runs=RUNS, lengthenings=LENGTHENINGS):
             chain.error = f"{chain.name}: not settled after {runs} runs ({text})"
             return
         try:
-            profiles = next_profiles(net, outcome.result, plan)
+            profiles = next_profiles(net, outcome.result, plan, step)
         except ChainError as error:
             chain.error = f"{chain.name}: run {number}: {error}"
             return

@@ -405,9 +405,9 @@ def figure_lines(run, values, judgements):
     return lines
 
 
-def markdown(runs, stats, command, worker_count):
+def markdown(runs, stats, name, worker_count):
     lines = ["# Reference bench", "",
-             f"Run: {run_name(command)}, {worker_count} workers, {stats.transients} transients, "
+             f"Run: {name}, {worker_count} workers, {stats.transients} transients, "
              f"{stats.cached} runs from the cache, {stats.sim_seconds:.1f} worker-s of "
              f"simulation, {stats.wall_seconds:.1f} s wall.", "",
              "Each net is measured in ngspice as one stage of an infinite chain of its cell. "
@@ -586,6 +586,16 @@ def run(args):
     started = time.perf_counter()
     try:
         nets, checked, step_check = plan_of(args)
+        if args.bench:
+            command = "jiload reference --bench"
+        elif args.fixed_set:
+            command = "jiload reference --fixed-set"
+        else:
+            command = f"jiload reference {args.cell} {args.group} {args.fanout}"
+            if args.length is not None:
+                command += f" --length {args.length:g}"
+        # the tree is named before the run, which may take long enough for it to change
+        name = run_name(command)
         inputs = read_inputs(args)
         runs, seen = [], set()
         for cell, group, fanout, length in nets:
@@ -615,14 +625,12 @@ def run(args):
     out.mkdir(parents=True, exist_ok=True)
     if args.bench:
         from jiload.reference import bench
-        text = bench.markdown(runs, stats, run_name("jiload reference --bench"), BENCH_WORKERS)
+        text = bench.markdown(runs, stats, name, BENCH_WORKERS)
         (out / "bench.md").write_text(text)
         print(text)
         return 0 if not any(run.failed for run in runs) else 1
 
-    command = "jiload reference --fixed-set" if args.fixed_set else \
-        f"jiload reference {args.cell} {args.group} {args.fanout}"
-    text = markdown(runs, stats, command, jobs)
+    text = markdown(runs, stats, name, jobs)
     name = "reference" if args.fixed_set else runs[0].net.name
     (out / f"{name}.md").write_text(text)
     (out / f"{name}.json").write_text(json.dumps(json_of(runs, stats), indent=1) + "\n")
