@@ -47,8 +47,9 @@ def wireload():
     return wireload_module.load(CASES / "wireload.json")
 
 
-def built(project, states, wireload, cell, group="jiload_met1", fanout=4, length=None):
-    return net_module.build(cell, group, fanout, project, states, wireload, length)
+def built(project, states, wireload, cell, group="jiload_met1", fanout=4, length=None,
+          sense=None):
+    return net_module.build(cell, group, fanout, project, states, wireload, length, sense=sense)
 
 
 # ---------------------------------------------------------------------------
@@ -56,11 +57,33 @@ def built(project, states, wireload, cell, group="jiload_met1", fanout=4, length
 # ---------------------------------------------------------------------------
 
 def test_fa1_sum_runs_one_chain_an_edge(project, states, wireload):
-    net = built(project, states, wireload, "fa_1")
-    assert net.sense == "positive_unate"
+    net = built(project, states, wireload, "fa_1", sense="positive_unate")
+    assert net.sense == "positive_unate" and net.name == "fa_1_met1_fo4_positive"
     assert dict(net.edge("rise").state) == {"B": 1, "CIN": 1}
     assert dict(net.edge("fall").state) == {"B": 0, "CIN": 0}
     assert net.chains() == [("rise",), ("fall",)]
+
+
+def test_fa1_sum_negative_half_is_one_inverting_chain(project, states, wireload):
+    net = built(project, states, wireload, "fa_1", sense="negative_unate")
+    assert net.name == "fa_1_met1_fo4_negative"
+    assert dict(net.edge("rise").state) == dict(net.edge("fall").state) == {"B": 0, "CIN": 1}
+    assert net.chains() == [("rise", "fall")]
+
+
+def test_a_non_unate_arc_runs_both_senses(project, states, wireload):
+    assert net_module.principal_senses(states, "fa_1") == ["positive_unate", "negative_unate"]
+    assert net_module.principal_senses(states, "mux2_1") == ["positive_unate", "negative_unate"]
+    assert net_module.principal_senses(states, "a21oi_1") == [None]
+    with pytest.raises(net_module.NetError, match="split by sense"):
+        built(project, states, wireload, "fa_1")
+    with pytest.raises(net_module.NetError, match="none of"):
+        built(project, states, wireload, "fa_1", sense="non_unate")
+    cut = json.loads(json.dumps(states))
+    cut["fa_1"]["A->SUM positive_unate"]["rise->rise"]["input_edge"] = "fall"
+    cut["fa_1"]["A->SUM positive_unate"]["fall->rise"] = cut["fa_1"]["A->SUM positive_unate"].pop("rise->rise")
+    with pytest.raises(net_module.NetError, match="fall input make a rise output"):
+        built(project, cut, wireload, "fa_1", sense="positive_unate")
 
 
 def test_a21oi_runs_both_edges_in_one_chain(project, states, wireload):
@@ -250,6 +273,33 @@ def test_inverting_arc_feeds_the_rising_sink_to_the_rising_input(project, states
     assert kit_found.input_slew == found.input_slew
 
 
+def inputs_of(project):
+    return SimpleNamespace(project=project, kit_lib=reader.library_view(kit.kit_liberty(TT)),
+                           states=net_module.read_states(CASES / "states.json"),
+                           wireload=wireload_module.load(CASES / "wireload.json"), corner=TT)
+
+
+def test_a_longer_wire_sizes_the_runs_but_not_the_estimates(project):
+    table, = run_module.prepare(inputs_of(project), "buf_8", "jiload_met1", 4)
+    longer, = run_module.prepare(inputs_of(project), "buf_8", "jiload_met1", 4, length=400.0)
+    # the estimates stay at the table's 35.82 um, the sizing stage is at 400 um
+    for label in ("project", "kit"):
+        assert longer.estimates[label].stages["rise"].length == pytest.approx(35.821917, abs=1e-6)
+        assert longer.estimates[label].figures("rise") == table.estimates[label].figures("rise")
+    assert table.sizing is None and longer.sizing.stages["rise"].length == pytest.approx(400.0)
+    assert run_module.guide_of(longer).delay["rise"] > 1.25 * run_module.guide_of(table).delay["rise"]
+    assert "every estimate is at the table's length" in longer.notes[0]
+
+
+def test_a_net_whose_fixed_point_fails_carries_its_error(monkeypatch, project):
+    def stages_at(calculator, net, slews):
+        # from 100 ps the slew swings between 100 and 200 ps
+        return {edge: StubStage(slews[edge], 300 * PS - slews[edge]) for edge in ("rise", "fall")}
+    monkeypatch.setattr(estimate, "stages_at", stages_at)
+    item, = run_module.prepare(inputs_of(project), "buf_8", "jiload_met1", 4)
+    assert item.failed and "has not settled after 12 steps" in item.errors[0]
+
+
 def test_cell_missing_from_the_project_is_estimated_on_the_kit_only(monkeypatch, project):
     original = reader.cell_names
 
@@ -258,10 +308,7 @@ def test_cell_missing_from_the_project_is_estimated_on_the_kit_only(monkeypatch,
         return [name for name in found if name != kit.full_name("buf_8")] \
             if library is project else found
     monkeypatch.setattr(reader, "cell_names", names)
-    inputs = SimpleNamespace(project=project, kit_lib=reader.library_view(kit.kit_liberty(TT)),
-                             states=net_module.read_states(CASES / "states.json"),
-                             wireload=wireload_module.load(CASES / "wireload.json"), corner=TT)
-    item = run_module.prepare(inputs, "buf_8", "jiload_met1", 2)
+    item, = run_module.prepare(inputs_of(project), "buf_8", "jiload_met1", 2)
     assert item.primary == "kit" and list(item.estimates) == ["kit"]
     assert "estimated on the kit's Liberty only" in item.notes[0]
 
@@ -382,7 +429,8 @@ def test_step_check_past_its_limit_fails():
                        "sink": {"delay": 100 * PS, "slew": 50 * PS}}}
     fine = json.loads(json.dumps(coarse))
     fine["rise"]["sink"]["slew"] = 50.2 * PS
-    item = SimpleNamespace(settled=True, plan={"windows": [{"sink_direction": "rise", "edge": "rise"}]},
+    item = SimpleNamespace(settled=True,
+                           plans={"rise": {"windows": [{"sink_direction": "rise", "edge": "rise"}]}},
                            step=2 * PS,
                            runs=[SimpleNamespace(figures=coarse)], net=None, edges=("rise",),
                            name="stub")

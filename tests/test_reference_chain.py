@@ -171,16 +171,17 @@ def figures_for(edge, delay, slew=60 * PS):
 
 
 def drive(job, answer):
-    """Runs a chain job against answer(run number, point), which returns an Outcome."""
-    points = []
-    outcome = None
+    """Runs a chain job against answer(request number, point), which returns an Outcome,
+    and returns the points of each request."""
+    requests = []
+    outcomes = None
     while True:
         try:
-            name, deck_text, (point,) = job.send(outcome)
+            name, deck_text, points = job.send(outcomes)
         except StopIteration:
-            return points
-        points.append(point)
-        outcome = [answer(len(points), point)]
+            return requests
+        requests.append(points)
+        outcomes = [answer(len(requests), point) for point in points]
 
 
 def settled_answer(delays):
@@ -230,9 +231,9 @@ def test_a_short_window_is_lengthened_and_run_again():
 
     drive(chain.chain_job(item, "deck", guide()), answer)
     assert item.settled
-    # the first attempt was not measured; the next ran with every span doubled
+    # the first attempt of each edge was not measured; the next ran with its span doubled
     assert item.runs[0].number == 1 and item.runs[0].windows == 2
-    assert stops[1] > stops[0]
+    assert stops[2] > stops[0] and stops[3] > stops[1]
 
 
 def test_a_sink_that_never_settles_fails_naming_the_net_and_run():
@@ -242,7 +243,7 @@ def test_a_sink_that_never_settles_fails_naming_the_net_and_run():
                    lambda number, point: Outcome(None, result={"edges": [
                        {"short": True, "last_level": 0.4} for _ in point.options["edges"]]}))
     assert len(points) == 1 + chain.LENGTHENINGS
-    assert item.error.startswith("a21oi_1_met1_fo4 rise+fall: run 1: the first sink has not settled")
+    assert item.error.startswith("a21oi_1_met1_fo4 rise+fall run 1: the first sink has not settled")
     assert not item.runs
 
 
@@ -251,21 +252,24 @@ def test_a_failed_run_is_never_given_a_value():
     item = chain.Chain(net, ("rise", "fall"))
     drive(chain.chain_job(item, "deck", guide()),
           lambda number, point: Outcome(None, error="MeasureError: output never crosses"))
-    assert item.error == "a21oi_1_met1_fo4 rise+fall: run 1: MeasureError: output never crosses"
+    assert item.error == "a21oi_1_met1_fo4 rise+fall run 1: MeasureError: output never crosses"
     assert not item.runs and not item.settled
 
 
 def test_inverting_chain_feeds_each_sink_to_the_other_edge():
     net = edge_net()
     item = chain.Chain(net, ("rise", "fall"))
-    points = drive(chain.chain_job(item, "deck", guide()),
-                   settled_answer(lambda number, edge: 200 * PS))
-    first, second = points[0].options["edges"], points[1].options["edges"]
-    # the rising input makes the falling output, and the falling sink drives the next rise
-    assert [(window["source_direction"], window["sink_direction"]) for window in first] == \
-        [("rise", "fall"), ("fall", "rise")]
-    assert [(window["source_direction"], window["sink_direction"]) for window in second] == \
-        [("rise", "fall"), ("fall", "rise")]
+    requests = drive(chain.chain_job(item, "deck", guide()),
+                     settled_answer(lambda number, edge: 200 * PS))
+    # one transient an edge, each from the operating point: the falling input makes the
+    # rising output and the rising input the falling one
+    for points in requests:
+        assert [[(window["source_direction"], window["sink_direction"])
+                 for window in point.options["edges"]] for point in points] == \
+            [[("fall", "rise")], [("rise", "fall")]]
+    # the falling sink of a run drives the next run's falling input, which makes the rise
+    first_rise = [command for command in requests[1][0].alters if command.startswith("let pwl_a1[1]")]
+    assert float(first_rise[0].split("=")[1]) == VDD
 
 
 def test_clock_train_captures_a_one_and_a_zero():

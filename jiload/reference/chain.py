@@ -201,7 +201,7 @@ class Chain:
     transients: int = 0
     sim_seconds: float = 0.0
     step:     float = None
-    plan:     dict = None        # input edges and windows of the last run
+    plans:    dict = None        # the last run's transients, by edge or "train"
 
     @property
     def name(self):
@@ -223,18 +223,18 @@ def state_alters(net, state):
     return alters
 
 
-def run_point(net, plan, step, stop_edge, tag, source=None, driver=None, sink=None):
-    """A pool point for one run of a plan of input edges.
+def run_point(net, plan, step, stop_edge, tag):
+    """A pool point for one transient of a plan of input edges.
 
-    plan holds the input's PWL corners, the side alters, the measured windows and the
-    time after which the run may stop.
+    plan holds the alters, the measured windows, the time after which the run may stop,
+    and the nodes measured where they are not the first stage's.
     """
-    options = {"source": source or net_module.input_node(net, 1),
-               "driver": driver or net_module.driver_node(1),
-               "sink": sink or net_module.sink_node(1, 1),
-               "vdd": net.vdd, "thresholds": THRESHOLDS, "settle": SINK_BAND,
-               "edges": plan["windows"], "code": waveform.digest()}
-    node = options["sink"]
+    nodes = plan.get("nodes") or {"source": net_module.input_node(net, 1),
+                                  "driver": net_module.driver_node(1),
+                                  "sink": net_module.sink_node(1, 1)}
+    options = dict(nodes, vdd=net.vdd, thresholds=THRESHOLDS, settle=SINK_BAND,
+                   edges=plan["windows"], code=waveform.digest())
+    node = nodes["sink"]
     if stop_edge == "rise":
         condition = f"v({node}) gt {(1.0 - SINK_BAND) * net.vdd:.6g}"
     else:
@@ -244,34 +244,22 @@ def run_point(net, plan, step, stop_edge, tag, source=None, driver=None, sink=No
                       stop_when=f"time gt {plan['last']:.6g} when {condition}")
 
 
-def combinational_plan(net, chain_edges, profiles, guide, factor):
-    """Input edges of one run of a combinational chain, one per measured edge.
+def edge_plan(net, output_edge, profile, guide, factor):
+    """One measured edge of a combinational chain, in a transient of its own.
 
-    profiles maps each measured output edge to the input edge that makes it.
+    Each edge starts from the operating point with the input at the rail it leaves,
+    because an edge that follows another within a few slews depends on how long the
+    cell has rested: a21oi_1's tpLH at fanout 4 on met1 rose by 2.4 ps as the rest
+    before it went from 5 to 40 sink slews.
     """
-    state = net.edge(chain_edges[0]).state
-    order = list(chain_edges)
-    # the input rests where its first edge starts; an inverting chain alternates
-    if len(order) == 2 and profiles[order[0]].levels[0] != 0.0:
-        order.reverse()
-    moment = LEAD + profiles[order[0]].lead
-    edges, windows = [], []
-    for position, output_edge in enumerate(order):
-        profile = profiles[output_edge]
-        if position:
-            moment += profile.lead
-        edges.append((moment, profile))
-        windows.append({"from": moment - profile.lead, "source_direction": profile.direction,
-                        "sink_direction": output_edge, "edge": output_edge, "at": moment})
-        moment += guide.span(output_edge, factor)
-    stop = moment
-    for window, following in zip(windows, windows[1:] + [None]):
-        window["to"] = following["from"] if following else stop
-    alters = state_alters(net, state)
+    moment = LEAD + profile.lead
+    stop = moment + guide.span(output_edge, factor)
+    window = {"from": LEAD, "to": stop, "source_direction": profile.direction,
+              "sink_direction": output_edge, "edge": output_edge, "at": moment}
+    alters = state_alters(net, net.edge(output_edge).state)
     alters += deck_module.vector_pwl_alters(net.related_pin,
-                                            corners(edges, profiles[order[0]].levels[0]))
-    return {"alters": alters, "windows": windows, "stop": stop,
-            "last": windows[-1]["at"], "order": order}
+                                            corners([(moment, profile)], profile.levels[0]))
+    return {"alters": alters, "windows": [window], "stop": stop, "last": moment}
 
 
 def clocked_plan(net, profiles, guide, factor):
@@ -312,8 +300,7 @@ def clocked_plan(net, profiles, guide, factor):
     windows[1]["to"] = stop
     alters = deck_module.vector_pwl_alters(data_pin, data_corners)
     alters += deck_module.vector_pwl_alters(net.related_pin, corners(edges, 0.0))
-    return {"alters": alters, "windows": windows, "stop": stop, "last": rises[2],
-            "order": ["rise", "fall"]}
+    return {"alters": alters, "windows": windows, "stop": stop, "last": rises[2]}
 
 
 def first_profiles(net, chain_edges, guide):
@@ -328,15 +315,15 @@ def first_profiles(net, chain_edges, guide):
     return profiles
 
 
-def next_profiles(net, result, plan, step):
+def next_profiles(net, measured, step):
     """Each measured sink edge shifted, clipped and resampled, keyed by the output edge it
-    will make.
+    will make; measured holds (window, figures) pairs.
 
     An edge is resampled at the step's share of its own 0 to 100% time, and never
     finer than the step.
     """
     profiles = {}
-    for window, figures in zip(plan["windows"], result["edges"]):
+    for window, figures in measured:
         edge = window["edge"]
         times, levels = figures["samples"]
         spacing = max(step, STEP_RAMP_SHARE * deck_module.ramp_time(figures["sink"]["slew"]))
@@ -351,58 +338,91 @@ def next_profiles(net, result, plan, step):
     return profiles
 
 
+def plans_for(net, keys, profiles, guide, factors):
+    """The transient of each key: one a measured edge, or the flip-flop's whole train."""
+    if net.edge_triggered:
+        return {key: clocked_plan(net, profiles, guide, factors[key]) for key in keys}
+    return {key: edge_plan(net, key, profiles[key], guide, factors[key]) for key in keys}
+
+
+def measure_runs(name, net, deck, step, keys, plan_of, factors, lengthenings, record):
+    """Runs the transients of keys until every sink has settled in its window.
+
+    plan_of(key) builds a key's transient at factors[key]; a key whose sink has not
+    settled, or whose edges overlap, is made again with its spans doubled, up to
+    lengthenings times. Yields pool requests and returns the (plan, measured) of each
+    key, or None after writing the error to record["error"].
+    """
+    found = {}
+    waiting = list(keys)
+    while waiting:
+        plans = {}
+        for key in list(waiting):
+            try:
+                plans[key] = plan_of(key)
+            except ChainError as error:
+                if factors[key] >= 2 ** lengthenings:
+                    record["error"] = f"{name}: {error}"
+                    return None
+                factors[key] *= 2.0
+        if not plans:
+            continue
+        points = [run_point(net, plan, step, plan["windows"][-1]["sink_direction"],
+                            tag=(name, key, factors[key])) for key, plan in plans.items()]
+        outcomes = yield name, deck, points
+        for (key, plan), outcome in zip(plans.items(), outcomes):
+            if not outcome.cached:
+                record["transients"] = record.get("transients", 0) + outcome.attempts
+                record["sim_seconds"] = record.get("sim_seconds", 0.0) + outcome.sim_seconds
+            if outcome.error is not None:
+                record["error"] = f"{name}: {outcome.error}"
+                return None
+            measured = list(zip(plan["windows"], outcome.result["edges"]))
+            short = [(window, figures) for window, figures in measured if figures["short"]]
+            if not short:
+                found[key] = (plan, measured)
+                waiting.remove(key)
+                continue
+            if factors[key] >= 2 ** lengthenings:
+                levels = ", ".join(f"{window['edge']} at {figures['last_level']:.1%} of the swing"
+                                   for window, figures in short)
+                record["error"] = (f"{name}: the first sink has not settled in a window "
+                                   f"lengthened {lengthenings} times ({levels})")
+                return None
+            factors[key] *= 2.0
+    return found
+
+
 def chain_job(chain, deck, guide, runs=RUNS, lengthenings=LENGTHENINGS):
     """Job for the pool's scheduler: runs the chain until its delays settle.
 
-    The chain's runs, or its error, are left in chain. A run whose window closes before
-    a sink has settled is made again with every span doubled, up to lengthenings times.
+    The chain's runs, or its error, are left in chain. Each run is one transient per
+    measured edge, or the flip-flop's one clock train, made again with its spans
+    doubled while a sink has not settled in its window.
     """
     net = chain.net
     step = guide.step(net)
     profiles = first_profiles(net, chain.edges, guide)
-    factor = 1.0
-    number = 1
-    while number <= runs:
-        try:
-            if net.edge_triggered:
-                plan = clocked_plan(net, profiles, guide, factor)
-            else:
-                plan = combinational_plan(net, chain.edges, profiles, guide, factor)
-        except ChainError as error:
-            # edges that overlap need longer spans, as a sink that has not settled does
-            if factor >= 2 ** lengthenings:
-                chain.error = f"{chain.name}: run {number}: {error}"
-                return
-            factor *= 2.0
-            continue
-        stop_edge = plan["windows"][-1]["sink_direction"]
-        point = run_point(net, plan, step, stop_edge, tag=(chain.name, number))
-        outcome, = yield chain.name, deck, [point]
-        if not outcome.cached:
-            chain.transients += outcome.attempts
-            chain.sim_seconds += outcome.sim_seconds
-        if outcome.error is not None:
-            chain.error = f"{chain.name}: run {number}: {outcome.error}"
+    keys = ["train"] if net.edge_triggered else list(chain.edges)
+    factors = {key: 1.0 for key in keys}
+    for number in range(1, runs + 1):
+        record = {}
+        found = yield from measure_runs(
+            f"{chain.name} run {number}", net, deck, step, keys,
+            lambda key: plans_for(net, [key], profiles, guide, factors)[key], factors,
+            lengthenings, record)
+        chain.transients += record.get("transients", 0)
+        chain.sim_seconds += record.get("sim_seconds", 0.0)
+        if found is None:
+            chain.error = record["error"]
             return
-        edges = outcome.result["edges"]
-        short = [window["edge"] for window, figures in zip(plan["windows"], edges)
-                 if figures["short"]]
-        if short:
-            if factor >= 2 ** lengthenings:
-                levels = ", ".join(f"{window['edge']} at {figures['last_level']:.1%} of the swing"
-                                   for window, figures in zip(plan["windows"], edges)
-                                   if figures["short"])
-                chain.error = (f"{chain.name}: run {number}: the first sink has not settled in a "
-                               f"window lengthened {lengthenings} times ({levels})")
-                return
-            factor *= 2.0
-            continue
-
-        figures = {window["edge"]: {"driver": found["driver"], "sink": found["sink"]}
-                   for window, found in zip(plan["windows"], edges)}
-        chain.runs.append(Run(number, figures, windows=int(round(math.log2(factor))) + 1,
-                              sim_seconds=0.0 if outcome.cached else outcome.sim_seconds))
-        chain.step, chain.plan = step, plan
+        measured = [pair for key in keys for pair in found[key][1]]
+        figures = {window["edge"]: {"driver": result["driver"], "sink": result["sink"]}
+                   for window, result in measured}
+        sizings = int(round(math.log2(max(factors.values())))) + 1
+        chain.runs.append(Run(number, figures, windows=sizings,
+                              sim_seconds=record.get("sim_seconds", 0.0)))
+        chain.step, chain.plans = step, {key: found[key][0] for key in keys}
         if len(chain.runs) >= 2 and has_settled(chain.delays(chain.runs[-2]),
                                                 chain.delays(chain.runs[-1])):
             return
@@ -413,8 +433,7 @@ def chain_job(chain, deck, guide, runs=RUNS, lengthenings=LENGTHENINGS):
             chain.error = f"{chain.name}: not settled after {runs} runs ({text})"
             return
         try:
-            profiles = next_profiles(net, outcome.result, plan, step)
+            profiles = next_profiles(net, measured, step)
         except ChainError as error:
-            chain.error = f"{chain.name}: run {number}: {error}"
+            chain.error = f"{chain.name} run {number}: {error}"
             return
-        number += 1

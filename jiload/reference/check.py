@@ -87,91 +87,56 @@ def stage_edges(net, input_edge, count):
     return edges
 
 
-def direct_plan(direct, profiles, guide, delays, factor):
-    """Ramps into the first stage, and a window at the measured stage for each edge.
+def direct_plan(direct, output_edge, profile, guide, delays, factor):
+    """A ramp into the first stage for one edge, in a transient of its own, measured at
+    the measured stage.
 
-    The edges are far enough apart that each has settled at every stage before the
-    next arrives, allowing for the difference of the two edges' delays.
+    Each edge starts from the operating point, as each edge of the emulated chain does.
+    The run may stop once the edge has had the emulation's delays through the stages
+    before the measured one and then two spans.
     """
     net = direct.chain.net
-    order = list(direct.chain.edges)
-    if len(order) == 2 and profiles[order[0]].levels[0] != 0.0:
-        order.reverse()
     before = direct.measured - 1
-    span = max(guide.span(edge, factor) for edge in order)
-    arrivals = {}
-    for output_edge in order:
-        input_edge = profiles[output_edge].direction
-        arrivals[output_edge] = sum(delays[edge] for edge in stage_edges(net, input_edge, before))
-    skew = max(arrivals.values()) - min(arrivals.values())
-    spacing = 2.0 * span + skew
-
-    moment = chain_module.LEAD + profiles[order[0]].lead
-    edges, windows = [], []
-    for position, output_edge in enumerate(order):
-        if position:
-            moment += spacing
-        profile = profiles[output_edge]
-        edges.append((moment, profile))
-        arrival = moment + arrivals[output_edge]
-        # the measured stage rests until the first stage's input moves
-        start = max(arrival - span, 0.5 * chain_module.LEAD)
-        windows.append({"from": start, "source_direction": profile.direction,
-                        "sink_direction": output_edge, "edge": output_edge, "at": arrival})
-    stop = windows[-1]["at"] + 2.0 * span
-    for window, following in zip(windows, windows[1:] + [None]):
-        window["to"] = following["from"] if following else stop
-    state = net.edge(order[0]).state
-    alters = chain_module.state_alters(net, state)
-    alters += deck_module.vector_pwl_alters(net.related_pin,
-                                            chain_module.corners(edges, profiles[order[0]].levels[0]))
-    return {"alters": alters, "windows": windows, "stop": stop, "last": windows[-1]["at"],
-            "order": order}
+    arrival = sum(delays[edge] for edge in stage_edges(net, profile.direction, before))
+    moment = chain_module.LEAD + profile.lead
+    stop = moment + arrival + 2.0 * guide.span(output_edge, factor)
+    window = {"from": chain_module.LEAD, "to": stop, "source_direction": profile.direction,
+              "sink_direction": output_edge, "edge": output_edge, "at": moment + arrival}
+    alters = chain_module.state_alters(net, net.edge(output_edge).state)
+    alters += deck_module.vector_pwl_alters(
+        net.related_pin, chain_module.corners([(moment, profile)], profile.levels[0]))
+    nodes = {"source": net_module.input_node(net, direct.measured),
+             "driver": net_module.driver_node(direct.measured),
+             "sink": net_module.sink_node(direct.measured, 1)}
+    return {"alters": alters, "windows": [window], "stop": stop, "last": moment + arrival,
+            "nodes": nodes}
 
 
 def direct_job(direct, deck, guide, lengthenings=chain_module.LENGTHENINGS):
     """Job for the pool's scheduler: the chain of identical stages, measured at one stage.
 
-    It follows the emulated chain's own job, whose settled delays place the windows.
+    It follows the emulated chain's own job, whose settled delays size its runs.
     """
     chain = direct.chain
     net = chain.net
-    if not chain.settled:
+    if not chain.settled or net.edge_triggered:
         direct.error = f"{direct.name}: the emulated chain gave no settled delays to check"
         return
     delays = chain.delays(chain.runs[-1])
     profiles = chain_module.first_profiles(net, chain.edges, guide)
-    factor = 1.0
-    while True:
-        try:
-            plan = direct_plan(direct, profiles, guide, delays, factor)
-        except chain_module.ChainError as error:
-            direct.error = f"{direct.name}: {error}"
-            return
-        point = chain_module.run_point(
-            net, plan, chain.step, plan["windows"][-1]["sink_direction"],
-            tag=(direct.name, factor),
-            source=net_module.input_node(net, direct.measured),
-            driver=net_module.driver_node(direct.measured),
-            sink=net_module.sink_node(direct.measured, 1))
-        outcome, = yield direct.name, deck, [point]
-        if not outcome.cached:
-            direct.transients += outcome.attempts
-            direct.sim_seconds += outcome.sim_seconds
-        if outcome.error is not None:
-            direct.error = f"{direct.name}: {outcome.error}"
-            return
-        found = outcome.result["edges"]
-        if any(figures["short"] for figures in found):
-            if factor >= 2 ** lengthenings:
-                direct.error = (f"{direct.name}: stage {direct.measured} has not settled in a "
-                                f"window lengthened {lengthenings} times")
-                return
-            factor *= 2.0
-            continue
-        direct.figures = {window["edge"]: {"driver": figures["driver"], "sink": figures["sink"]}
-                          for window, figures in zip(plan["windows"], found)}
-        break
+    factors = {edge: 1.0 for edge in chain.edges}
+    record = {}
+    found = yield from chain_module.measure_runs(
+        direct.name, net, deck, chain.step, list(chain.edges),
+        lambda edge: direct_plan(direct, edge, profiles[edge], guide, delays, factors[edge]),
+        factors, lengthenings, record)
+    direct.transients += record.get("transients", 0)
+    direct.sim_seconds += record.get("sim_seconds", 0.0)
+    if found is None:
+        direct.error = record["error"]
+        return
+    direct.figures = {window["edge"]: {"driver": figures["driver"], "sink": figures["sink"]}
+                      for edge in chain.edges for window, figures in found[edge][1]}
     emulated = {edge: chain.runs[-1].figures[edge]["sink"]["delay"] for edge in chain.edges}
     measured = {edge: direct.figures[edge]["sink"]["delay"] for edge in chain.edges}
     try:
@@ -209,25 +174,29 @@ def step_job(chain, deck, record):
 
     record gets the rows and the worst share of the limit, or an error.
     """
-    if not chain.settled or chain.plan is None:
+    if not chain.settled or not chain.plans:
         record["error"] = f"{chain.name}: no settled run to check the step on"
         return
-    plan = chain.plan
     fine_step = chain.step * step_check.FINE_SHARE
-    point = chain_module.run_point(chain.net, plan, fine_step,
-                                   plan["windows"][-1]["sink_direction"],
-                                   tag=(chain.name, "fine"))
-    outcome, = yield chain.name, deck, [point]
-    record["transients"] = 0 if outcome.cached else outcome.attempts
-    record["sim_seconds"] = 0.0 if outcome.cached else outcome.sim_seconds
-    if outcome.error is not None:
-        record["error"] = f"{chain.name}: at a tenth of the step: {outcome.error}"
-        return
-    found = outcome.result["edges"]
-    if any(figures["short"] for figures in found):
-        record["error"] = f"{chain.name}: at a tenth of the step a sink has not settled"
-        return
-    fine = {window["edge"]: figures for window, figures in zip(plan["windows"], found)}
+    plans = list(chain.plans.values())
+    points = [chain_module.run_point(chain.net, plan, fine_step,
+                                     plan["windows"][-1]["sink_direction"],
+                                     tag=(chain.name, "fine", number))
+              for number, plan in enumerate(plans)]
+    outcomes = yield chain.name, deck, points
+    record["transients"] = sum(0 if outcome.cached else outcome.attempts for outcome in outcomes)
+    record["sim_seconds"] = sum(0.0 if outcome.cached else outcome.sim_seconds
+                                for outcome in outcomes)
+    fine = {}
+    for plan, outcome in zip(plans, outcomes):
+        if outcome.error is not None:
+            record["error"] = f"{chain.name}: at a tenth of the step: {outcome.error}"
+            return
+        for window, figures in zip(plan["windows"], outcome.result["edges"]):
+            if figures["short"]:
+                record["error"] = f"{chain.name}: at a tenth of the step a sink has not settled"
+                return
+            fine[window["edge"]] = figures
     try:
         rows = step_rows(chain.runs[-1].figures, fine)
     except CheckError as error:

@@ -124,3 +124,10 @@ def calculators(project, kit_library, group_name, cell):
     if not found:
         raise EstimateError(f"{cell} is in neither Liberty")
     return found
+
+
+def at_length(calculator, fanout, length):
+    """The same calculator with a wire of the given length in um at the fanout."""
+    group = dict(calculator.group, fanout_length=[(fanout, length)], slope=0.0)
+    return LabelledCalculator(f"{calculator.label} at {length:g} um", calculator.library, group,
+                              calculator.group_settings, calculator.sink_libraries)

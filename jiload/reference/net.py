@@ -26,9 +26,8 @@ PRINCIPAL = {
     "dfxtp_1": ("CLK", "Q"),
 }
 
-# A non-unate arc is split by sense in states.json. The bench runs its positive_unate
-# half, in which each stage passes its edge on unchanged, as a buffer chain does.
-NON_UNATE_SENSE = "positive_unate"
+# the groups of a non-unate arc, which states.json and the Liberty split by sense
+SPLIT_SENSES = ("positive_unate", "negative_unate")
 
 GROUP_PREFIX = "jiload_"
 
@@ -63,6 +62,7 @@ class Net:
     outputs:        tuple      # every output pin of the cell
     edges:          tuple      # Edge, one per output edge
     vdd:            float = 1.8
+    split:          bool = False   # one sense of a non-unate arc
 
     @property
     def layer(self):
@@ -71,6 +71,8 @@ class Net:
     @property
     def name(self):
         text = f"{self.cell}_{self.layer}_fo{self.fanout}"
+        if self.split:
+            text += "_" + self.sense.removesuffix("_unate")
         if self.length != self.table_length:
             text += f"_{self.length:g}um"
         return text
@@ -138,17 +140,40 @@ def read_states(path):
     return states
 
 
-def arc_edges(states, cell, related_pin, pin, side_pins, where="states.json"):
-    """Sense, timing type and the two edges of an arc as states.json records them."""
+def principal_senses(states, cell, where="states.json"):
+    """The senses a cell's principal arc is run in: None for a unate or edge-triggered
+    arc, and both groups of a non-unate one."""
+    entries = states.get(cell)
+    if not isinstance(entries, dict):
+        raise NetError(f"{where}: no arcs of {cell}")
+    related_pin, pin = PRINCIPAL[cell]
+    name = f"{related_pin}->{pin}"
+    if name in entries:
+        return [None]
+    found = [sense for sense in SPLIT_SENSES if f"{name} {sense}" in entries]
+    if not found:
+        raise NetError(f"{where}: {cell} has no arc {name}")
+    return found
+
+
+def arc_edges(states, cell, related_pin, pin, side_pins, where="states.json", sense=None):
+    """Sense, timing type and the two edges of an arc as states.json records them.
+
+    A non-unate arc is recorded as two groups, and sense picks one.
+    """
     entries = states.get(cell)
     if not isinstance(entries, dict):
         raise NetError(f"{where}: no arcs of {cell}")
     name = f"{related_pin}->{pin}"
-    record = entries.get(name)
-    sense = None
-    if record is None:
-        record = entries.get(f"{name} {NON_UNATE_SENSE}")
-        sense = NON_UNATE_SENSE
+    if sense is None:
+        record = entries.get(name)
+        if record is None and any(f"{name} {other}" in entries for other in SPLIT_SENSES):
+            raise NetError(f"{where}: {cell} {name} is split by sense, so a sense must be given")
+    else:
+        if sense not in SPLIT_SENSES:
+            raise NetError(f"sense {sense!r} is none of {', '.join(SPLIT_SENSES)}")
+        record = entries.get(f"{name} {sense}")
+        name = f"{name} {sense}"
     if not isinstance(record, dict):
         raise NetError(f"{where}: {cell} has no arc {name}")
 
@@ -177,7 +202,13 @@ def arc_edges(states, cell, related_pin, pin, side_pins, where="states.json"):
         raise NetError(f"{where}: {cell} {name} mixes timing types {sorted(types)}")
     timing_type = types.pop()
 
-    if sense is None:
+    if sense is not None:
+        wrong = [edge for edge in edges.values()
+                 if (edge.input_edge == edge.output_edge) != (sense == "positive_unate")]
+        if wrong:
+            raise NetError(f"{where}: {cell} {name} has a {wrong[0].input_edge} input make a "
+                           f"{wrong[0].output_edge} output")
+    else:
         if timing_type in ("rising_edge", "falling_edge"):
             sense = "non_unate"
         elif all(edge.input_edge == edge.output_edge for edge in edges.values()):
@@ -198,11 +229,12 @@ def pin_lists(library, cell):
 
 
 def build(cell, group, fanout, library, states, wireload, length=None, vdd=1.8,
-          where="states.json"):
+          where="states.json", sense=None):
     """The net of a cell's principal arc under a wire_load group at a fanout.
 
     library is the Liberty view whose receiving pin capacitance loads each receiver's
     output. length, in um, replaces the length that wireload.json gives for the fanout.
+    sense picks one group of a non-unate arc.
     """
     from jiload.liberty import reader
     if cell not in PRINCIPAL:
@@ -233,12 +265,13 @@ def build(cell, group, fanout, library, states, wireload, length=None, vdd=1.8,
         raise NetError(f"{cell} pin {related_pin}: missing attribute capacitance")
     settings = reader.library_settings(library)
     side_pins = tuple(name for name in inputs if name != related_pin)
-    sense, timing_type, edges = arc_edges(states, cell, related_pin, pin, side_pins, where)
+    found_sense, timing_type, edges = arc_edges(states, cell, related_pin, pin, side_pins, where,
+                                                sense)
     figures = wireload["layers"][layer]
-    return Net(cell, related_pin, pin, sense, timing_type, group, fanout, float(length),
+    return Net(cell, related_pin, pin, found_sense, timing_type, group, fanout, float(length),
                float(table_length), figures["r_ohm_per_um"], figures["c_af_per_um"] * 1e-18,
                receiving["capacitance"] * settings["capacitance_unit"], inputs, outputs,
-               edges, vdd)
+               edges, vdd, split=sense is not None)
 
 
 # ---------------------------------------------------------------------------

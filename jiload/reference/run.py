@@ -86,6 +86,7 @@ class NetRun:
     opensta:    dict = None
     errors:     list = field(default_factory=list)
     notes:      list = field(default_factory=list)
+    sizing:     object = None        # Jiload's stage at a length other than the table's
 
     @property
     def failed(self):
@@ -229,29 +230,52 @@ def last_fanout(wireload):
 
 
 def prepare(inputs, cell, group, fanout, length=None):
-    """The net with its fixed-point estimate on the project's Liberty and the kit's."""
+    """The nets of a cell's principal arc, one for each sense it is run in, each with its
+    fixed-point estimate on the project's Liberty and the kit's.
+
+    A net whose estimate fails carries the error and is not simulated.
+    """
     if fanout == "last":
         fanout = last_fanout(inputs.wireload)
     calculators = estimate_module.calculators(inputs.project, inputs.kit_lib, group, cell)
-    library = inputs.project if "project" in calculators else inputs.kit_lib
-    net = net_module.build(cell, group, fanout, library, inputs.states, inputs.wireload, length,
-                           vdd=inputs.corner.vdd)
-    run = NetRun(net)
-    run.primary = "project" if "project" in calculators else "kit"
-    if run.primary == "kit":
-        run.notes.append(f"{cell} is not in the project's Liberty, so it is estimated on the "
-                         "kit's Liberty only")
-    primary = estimate_module.fixed_point(calculators[run.primary], net)
-    run.estimates[run.primary] = primary
-    for label, calculator in calculators.items():
-        if label != run.primary:
-            run.estimates[label] = estimate_module.at_slews(calculator, net, primary.input_slew)
-    return run
+    primary_label = "project" if "project" in calculators else "kit"
+    library = inputs.project if primary_label == "project" else inputs.kit_lib
+    runs = []
+    for sense in net_module.principal_senses(inputs.states, cell):
+        net = net_module.build(cell, group, fanout, library, inputs.states, inputs.wireload,
+                               length, vdd=inputs.corner.vdd, sense=sense)
+        run = NetRun(net, primary=primary_label)
+        runs.append(run)
+        if primary_label == "kit":
+            run.notes.append(f"{cell} is not in the project's Liberty, so it is estimated on "
+                             "the kit's Liberty only")
+        if net.length != net.table_length:
+            run.notes.append(f"the wire is {net.length:g} um where the table gives "
+                             f"{net.table_length:.2f} um; every estimate is at the table's "
+                             "length, as a wire-load estimate is, so its error holds the error "
+                             "of the length too, and the runs are sized from Jiload's stage at "
+                             f"{net.length:g} um")
+        try:
+            primary = estimate_module.fixed_point(calculators[primary_label], net)
+            run.estimates[primary_label] = primary
+            for label, calculator in calculators.items():
+                if label != primary_label:
+                    run.estimates[label] = estimate_module.at_slews(calculator, net,
+                                                                    primary.input_slew)
+            if net.length != net.table_length:
+                longer = estimate_module.at_length(calculators[primary_label], fanout,
+                                                   net.length)
+                run.sizing = estimate_module.at_slews(longer, net, primary.input_slew)
+        except estimate_module.EstimateError as error:
+            run.errors.append(str(error))
+    return runs
 
 
 def guide_of(run):
+    """The fixed point's slews, and the delays and slews that size the runs."""
     estimate = run.estimates[run.primary]
-    figures = {edge: estimate.figures(edge) for edge in ("rise", "fall")}
+    sizing = run.sizing or estimate
+    figures = {edge: sizing.figures(edge) for edge in ("rise", "fall")}
     return chain_module.Guide(estimate.input_slew,
                               {edge: figures[edge]["sink_delay"] for edge in figures},
                               {edge: figures[edge]["sink_slew"] for edge in figures})
@@ -318,26 +342,23 @@ def simulate(runs, inputs, workers, cache_dir, checked=(), step_check=False, str
 
 
 def opensta_figures(runs, inputs, out):
-    """OpenSTA's figures of every net, on the Liberty each net is estimated on."""
+    """OpenSTA's figures of every net, one process a net, on the Liberty each net is
+    estimated on, so that a failure stays with its net."""
     settings = reader.library_settings(inputs.project)
-    group_library = settings["name"]
-    for label, liberties in (("project", [inputs.liberty]),
-                             ("kit", [inputs.kit_path, inputs.liberty])):
-        chosen = [run for run in runs if run.primary == label and not run.errors]
-        if not chosen:
+    sources = {"project": ([inputs.liberty], settings),
+               "kit": ([inputs.kit_path, inputs.liberty], reader.library_settings(inputs.kit_lib))}
+    for run in runs:
+        if run.errors:
             continue
-        cell_settings = reader.library_settings(inputs.project if label == "project"
-                                                else inputs.kit_lib)
-        slews = {run.net.name: run.estimates[run.primary].input_slew for run in chosen}
+        liberties, cell_settings = sources[run.primary]
+        slews = {run.net.name: run.estimates[run.primary].input_slew}
         try:
-            found = opensta.run(liberties, group_library, [run.net for run in chosen], slews,
-                                Path(out) / "opensta" / label, cell_settings)
+            found = opensta.run(liberties, settings["name"], [run.net], slews,
+                                Path(out) / "opensta" / run.net.name, cell_settings)
         except opensta.OpenstaError as error:
-            for run in chosen:
-                run.errors.append(f"{run.net.name}: OpenSTA: {error}")
+            run.errors.append(f"{run.net.name}: OpenSTA: {error}")
             continue
-        for run in chosen:
-            run.opensta = found[run.net.name]
+        run.opensta = found[run.net.name]
 
 
 # ---------------------------------------------------------------------------
@@ -600,13 +621,13 @@ def run(args):
         runs, seen = [], set()
         for cell, group, fanout, length in nets:
             try:
-                item = prepare(inputs, cell, group, fanout, length)
+                prepared = prepare(inputs, cell, group, fanout, length)
             except (net_module.NetError, estimate_module.EstimateError) as error:
                 raise ReferenceError(str(error)) from None
-            if item.net.name in seen:
-                continue
-            seen.add(item.net.name)
-            runs.append(item)
+            for item in prepared:
+                if item.net.name not in seen:
+                    seen.add(item.net.name)
+                    runs.append(item)
         checked_names = set()
         for cell, group, fanout in checked:
             resolved = last_fanout(inputs.wireload) if fanout == "last" else fanout

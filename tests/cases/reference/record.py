@@ -30,22 +30,24 @@ class Arguments:
 def ramp_run():
     """The first sink's samples of the net's ramp run, with its windows and figures."""
     inputs = run_module.read_inputs(Arguments)
-    item = run_module.prepare(inputs, *NET)
+    item, = run_module.prepare(inputs, *NET)
     guide = run_module.guide_of(item)
     net = item.net
     deck = run_module.net_module.render(net, run_module.netlist_of(inputs, net.cell),
                                         inputs.models, inputs.corner, stages=2)
     edges = net.chains()[0]
     profiles = chain_module.first_profiles(net, edges, guide)
-    plan = chain_module.combinational_plan(net, edges, profiles, guide, 1.0)
-    point = chain_module.run_point(net, plan, guide.step(net),
-                                   plan["windows"][-1]["sink_direction"], tag="ramp")
-    outcomes, _ = pool.run([pool.Batch("record", deck, [point])], jobs=1, cache_dir=None)
-    outcome = outcomes["ramp"]
-    if outcome.error:
-        raise SystemExit(outcome.error)
-    return {"net": net.name, "vdd": net.vdd, "windows": plan["windows"],
-            "edges": outcome.result["edges"]}
+    plans = [chain_module.edge_plan(net, edge, profiles[edge], guide, 1.0) for edge in edges]
+    points = [chain_module.run_point(net, plan, guide.step(net), edge, tag=edge)
+              for edge, plan in zip(edges, plans)]
+    outcomes, _ = pool.run([pool.Batch("record", deck, points)], jobs=1, cache_dir=None)
+    windows, found = [], []
+    for edge, plan in zip(edges, plans):
+        if outcomes[edge].error:
+            raise SystemExit(outcomes[edge].error)
+        windows += plan["windows"]
+        found += outcomes[edge].result["edges"]
+    return {"net": net.name, "vdd": net.vdd, "windows": windows, "edges": found}
 
 
 if __name__ == "__main__":
