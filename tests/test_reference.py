@@ -350,18 +350,18 @@ def test_runs_taken_and_change_from_the_ramp_of_a_recorded_net():
     runs = [chain.Run(item["number"], item["figures"]) for item in entry["chains"][0]["runs"]]
     delays = [{edge: item.figures[edge]["sink"]["delay"] for edge in ("rise", "fall")}
               for item in runs]
-    # run 3 to 4: fall 204.50859 to 204.56502 ps (0.0564, within 0.1023 ps), rise 323.41779
-    # to 323.44908 ps (0.0313, within 0.1617 ps); run 2 to 3 moved the fall by 0.4266 ps
+    # run 3 to 4: fall 204.44986 to 204.48795 ps (0.0381, within 0.1022 ps), rise 329.90535
+    # to 329.93779 ps (0.0324, within 0.1650 ps); run 2 to 3 moved the fall by 0.3456 ps
     assert len(runs) == 4
     assert not chain.has_settled(delays[1], delays[2])
     assert chain.has_settled(delays[2], delays[3])
     moved = run_module.changes(SimpleNamespace(runs=runs, edges=("rise", "fall")))
-    # fall: 204.56502 - 194.28680 ps and 172.44868 - 151.54322 ps of slew
-    assert moved["fall"]["delay"] / PS == pytest.approx(10.27822, abs=1e-4)
-    assert moved["fall"]["slew"] / PS == pytest.approx(20.90546, abs=1e-4)
-    # rise: 323.44908 - 313.46194 ps and 343.46836 - 338.53160 ps
-    assert moved["rise"]["delay"] / PS == pytest.approx(9.98714, abs=1e-4)
-    assert moved["rise"]["slew"] / PS == pytest.approx(4.93676, abs=1e-4)
+    # fall: 204.48795 - 194.28687 ps and 172.43046 - 151.54327 ps of slew
+    assert moved["fall"]["delay"] / PS == pytest.approx(10.20108, abs=1e-4)
+    assert moved["fall"]["slew"] / PS == pytest.approx(20.88719, abs=1e-4)
+    # rise: 329.93779 - 319.87891 ps and 343.12241 - 338.57842 ps
+    assert moved["rise"]["delay"] / PS == pytest.approx(10.05888, abs=1e-4)
+    assert moved["rise"]["slew"] / PS == pytest.approx(4.54399, abs=1e-4)
 
 
 @pytest.mark.parametrize("arguments, message", [

@@ -43,45 +43,46 @@ def edge_net(sense="negative_unate", rise_state=(("A2", 1), ("B1", 0)),
 
 def test_recorded_edges_overshoot_both_rails():
     case = recorded()
-    falling, rising = case["edges"]
+    rising, falling = case["edges"]
     assert max(falling["samples"][1]) > VDD
     assert min(rising["samples"][1]) < 0.0
 
 
 def test_shift_and_clip_on_the_recorded_falling_edge():
     case = recorded()
-    window, found = case["windows"][0], case["edges"][0]
+    window, found = case["windows"][1], case["edges"][1]
     times, levels = found["samples"]
     profile = chain.shift_and_clip(times, levels, found["sink"]["delay"], window["at"], "fall", VDD)
 
-    # sample 54 (310.50627 ps, 1.79248 V) is the last one within 9 mV of vdd before the
-    # crossing; the delay 194.28680 ps and the input's 50% point 317.58509 ps move it to
-    # 310.50627 - 194.28680 - 317.58509 = -201.36562 ps, and its level is set to vdd
-    assert profile.times[0] / PS == pytest.approx(-201.36562, abs=1e-4)
+    # sample 53 (310.50627 ps, 1.79248 V) is the last one within 9 mV of vdd before the
+    # crossing; the delay 194.28687 ps and the input's 50% point 317.58509 ps move it to
+    # 310.50627 - 194.28687 - 317.58509 = -201.36569 ps, and its level is set to vdd
+    assert profile.times[0] / PS == pytest.approx(-201.36569, abs=1e-4)
     assert profile.levels[0] == VDD
-    # sample 55 (315.66481 ps, 1.78688 V) keeps its level
-    assert profile.times[1] / PS == pytest.approx(-196.20708, abs=1e-4)
+    # sample 54 (315.66481 ps, 1.78688 V) keeps its level
+    assert profile.times[1] / PS == pytest.approx(-196.20715, abs=1e-4)
     assert profile.levels[1] == pytest.approx(1.7868806, abs=1e-7)
     # the last sample (902.42039 ps, 8.95 mV) ends the edge at 0 V
-    assert profile.times[-1] / PS == pytest.approx(390.54849, abs=1e-4)
+    assert profile.times[-1] / PS == pytest.approx(390.54843, abs=1e-4)
     assert profile.levels[-1] == 0.0
-    assert len(profile.times) == 173 - 54
-    # the overshoot to 1.81712 V at 248.60 ps lies before the edge's start
+    assert len(profile.times) == 175 - 53
+    # the overshoot to 1.81712 V lies before the edge's start
     assert max(profile.levels) <= VDD and min(profile.levels) >= 0.0
 
 
 def test_shift_and_clip_on_the_recorded_rising_edge():
     case = recorded()
-    window, found = case["windows"][1], case["edges"][1]
+    window, found = case["windows"][0], case["edges"][0]
     times, levels = found["samples"]
     profile = chain.shift_and_clip(times, levels, found["sink"]["delay"], window["at"], "rise", VDD)
 
-    # sample 47 (1513.00591 ps, 6.60 mV) less 313.46194 ps and 1427.89454 ps
-    assert profile.times[0] / PS == pytest.approx(-228.35057, abs=1e-4)
+    # sample 49 (274.39599 ps, 6.82 mV) less 319.87891 ps and 178.96341 ps; the
+    # undershoot to -30.4 mV lies before it
+    assert profile.times[0] / PS == pytest.approx(-224.44633, abs=1e-4)
     assert profile.levels[0] == 0.0
-    assert profile.times[1] / PS == pytest.approx(-223.19203, abs=1e-4)
-    assert profile.levels[1] == pytest.approx(0.0190693, abs=1e-7)
-    assert profile.times[-1] / PS == pytest.approx(715.66670, abs=1e-4)
+    assert profile.times[1] / PS == pytest.approx(-219.28779, abs=1e-4)
+    assert profile.levels[1] == pytest.approx(0.0213588, abs=1e-7)
+    assert profile.times[-1] / PS == pytest.approx(719.56681, abs=1e-4)
     assert profile.levels[-1] == VDD
     assert min(profile.levels) >= 0.0
 
@@ -361,3 +362,18 @@ def test_resampling_keeps_the_rails_and_interpolates():
     assert profile.levels[0] == 0.0 and profile.levels[-1] == VDD
     with pytest.raises(chain.ChainError, match="spacing"):
         chain.shift_and_clip(times, levels, 0.0, 2.5 * PS, "rise", VDD, spacing=0.0)
+
+
+def test_next_input_has_a_bounded_count_of_corners():
+    # a sink edge sampled 20000 times, as a run whose input had dense corners returns it
+    net = edge_net(sense="positive_unate", rise_state=(), fall_state=())
+    times = np.linspace(0.0, 600 * PS, 20001) + 400 * PS
+    levels = VDD / (1.0 + np.exp(-(times - 700 * PS) / (20 * PS)))
+    levels[0], levels[-1] = 0.0, VDD
+    sink = {"delay": 300 * PS, "slew": 60 * PS}
+    measured = [({"edge": "rise", "at": 400 * PS}, {"samples": [times.tolist(), levels.tolist()],
+                                                  "sink": sink})]
+    profile = chain.next_profiles(net, measured, 1 * PS)["rise"]
+    # 2% of the 100 ps ramp of a 60 ps slew is 2 ps, so about 300 corners for 600 ps
+    assert len(profile.times) <= 600 / 2 + 2
+    assert np.diff(profile.times).max() <= 2 * PS * (1 + 1e-9)

@@ -1,6 +1,6 @@
 # Reference cases
 
-`record.py` writes the four JSON files from a tree that `make lib` has built, and was last run at tree e2b4573 with ngspice 45. The project wrote `buf_8_ports.spice` for the deck tests.
+`record.py` writes the four JSON files from a tree that `make lib` has built, and was last run at tree 52f64f9 with ngspice 45. The project wrote `buf_8_ports.spice` for the deck tests.
 
 | file | contents |
 |---|---|
