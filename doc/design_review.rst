@@ -573,6 +573,45 @@ change.
        disable delay against a separate deck.
        ``tests/test_characterize.py``: the constraint pending key and its
        stale row. ``signoff run`` on the two cells after the fixes.
+   * - Reference bench (``jiload reference``). Chain emulation of one net
+       with a second stage on its first sink, fixed-point estimates on both
+       Liberty files, OpenSTA per net, the flip-flop's clock train, and the
+       seven-stage and time-step checks.
+     - High: ``--length`` reached only the simulated wire, so the runs were
+       sized from the table's length (buf_8 on li1 at fanout 4 and 2000 um
+       did not settle in a window lengthened three times), and the report
+       did not say that the estimates stay at the table's length.
+       Medium-high: the positive_unate group alone is not the slower half of
+       a non-unate arc (fa_1 at fanout 4 on met1: tpLH 460.76 ps against
+       837.7 ps in the negative group; mux2_1 slower in the negative group
+       on both edges). Medium: each run cost more than the one before, as
+       the input's PWL corners came back among the next run's samples
+       (a21oi_1 at fanout 4 on met1: 0.45, 1.32, 2.62 and 7.98 s). Medium:
+       a21oi_1's tpLH depended on the rest after the other edge (323.45 ps
+       at 5 sink slews, 325.15 ps at 20 and 325.81 ps at 40), and the
+       seven-stage chain, spaced from the same span, moved with it.
+       Low-medium: a fixed point that failed stopped the whole fixed set.
+       Low: the time step follows the estimate's slews (ebufn_2's falling
+       sink slew 78.89 ps estimated against 59.96 ps simulated). Sound: the
+       second stage on the first sink (a third moved tpHL and tpLH by 0.014
+       and 0.012 ps), the seven-stage check on mux2_1 and ebufn_2 at fanout
+       7 on li1, fa_1 at fanout 13 on li1 (three runs a chain), the
+       flip-flop's captures at fanout 13 on li1, the DR-18 checks and the
+       handling of a chain that fails.
+     - The estimates stay at the table's length, as a wire-load estimate is
+       made and the study needs, and the report says so for every net of
+       another length; its runs are sized from Jiload's stage at the
+       simulated length. Both groups of a non-unate arc run as nets of their
+       own. Each shifted edge is resampled at 2% of its own ramp. Each edge
+       is a transient of its own from the operating point, in the emulation
+       and in the seven-stage chain. A failed fixed point or OpenSTA run
+       stays with its net. The step rule is kept, because every ``make
+       reference`` checks each settled run at a tenth of its step.
+     - ``tests/test_reference.py``: a longer wire sizes the runs and not the
+       estimates, both groups of fa_1 and mux2_1, a fixed point that fails
+       stays with its net. ``tests/test_reference_chain.py``: one transient
+       an edge, the resampled grid and its bounded corner count.
+       ``make reference`` (reference bench, section 7).
 
 5 Findings of the review of the revised plan
 ============================================

@@ -29,11 +29,11 @@ instances of the same cell on the arc's own input pin.
      - A1
    * - mux2_1
      - S to X
-     - positive_unate group of the non-unate arc
+     - both groups of the non-unate arc, a net each
      - S
    * - fa_1
      - A to SUM
-     - positive_unate group of the non-unate arc
+     - both groups of the non-unate arc, a net each
      - A
    * - ebufn_2
      - A to Z, TE_B low
@@ -49,9 +49,13 @@ instances of the same cell on the arc's own input pin.
      - CLK
 
 The written Liberty splits each non-unate arc into a positive_unate and a
-negative_unate group (Design review, Table 2, case 1). The bench runs the
-positive_unate group, in which every stage of the chain passes its edge on
-unchanged, as a buffer chain does.
+negative_unate group (Design review, Table 2, case 1), and the bench runs
+each group as a net of its own (``fa_1_met1_fo4_positive`` and
+``fa_1_met1_fo4_negative``), with the estimates and OpenSTA on the same
+group. Neither group is the slower on every edge: at fanout 4 on
+``jiload_met1`` the reference gave fa_1 a tpLH of 460.81 ps in the positive
+group and 844.49 ps in the negative one, and a tpHL of 710.67 ps and
+630.84 ps (``jiload reference --fixed-set`` at tree 4ca27bd).
 
 The wire takes its length from ``wireload.json`` for the fanout (linear
 between entries and by the slope past the last), unless ``--length`` gives
@@ -113,7 +117,12 @@ input is a straight ramp at the fixed-point slew, 0 to 100% in slew / 0.6.
 After each run, the first sink's waveform of each edge is shifted left by
 that run's delay to the first sink and clipped to 0 and VDD, and becomes the
 input edge of the next run through an ``alter`` of the driver input's PWL
-source in the same ngspice session. The edge starts at the last sample
+source in the same ngspice session. Each edge of a run is a transient of its
+own, started from the operating point with the input at the rail the edge
+leaves, as the characteriser's points are. An edge that followed the other
+within a few sink slews depended on how long the cell had rested: a21oi_1's
+tpLH at fanout 4 on ``jiload_met1`` rose by 2.4 ps as the rest before it went
+from 5 to 40 sink slews. The edge starts at the last sample
 before its 50% point that lies within 0.5% of VDD of the rail it leaves, and
 ends at the first sample after its last 50% crossing that lies within 0.5%
 of the rail it reaches. Both ends are set to their rails exactly, so each
@@ -134,9 +143,9 @@ Two successive runs have settled when the delay from the driver input to the
 first sink of every edge moved by at most 0.05 ps or 0.05% of the later
 delay, whichever is larger. A chain that has not settled after twelve runs
 fails with its name, its last two delays and its run count, and is never
-given a value. For an inverting arc each run holds both edges, the falling
-sink feeding the next run's falling input. Table 2 gives the settings of a
-run.
+given a value. For an inverting arc the falling sink of a run feeds the next
+run's falling input, which makes the rising output. Table 2 gives the
+settings of a transient.
 
 .. list-table:: Table 2. Settings of a chain run
    :header-rows: 1
@@ -144,17 +153,17 @@ run.
    * - Setting
      - Value
    * - Start
-     - 50 ps at rest before the first input edge
+     - the operating point, then 50 ps at rest before the input edge
    * - Span of an edge
      - the estimate's delay to the sink and five of its sink slews after the
        input's 50% point
    * - End of the run
-     - after the last input edge, once the first sink is within 0.5% of VDD
-       of its final rail (``stop when``)
+     - after the input edge, once the first sink is within 0.5% of VDD of
+       its final rail (``stop when``)
    * - Lengthening
      - an edge whose first sink has not come within 0.5% of its rail before
-       its span ends is never measured; every span is doubled and the run made
-       again, up to three times, after which the chain fails
+       its span ends is never measured; its span is doubled and the
+       transient made again, up to three times, after which the chain fails
    * - Largest time step
      - 2% of the 0 to 100% time of the fastest of the fixed-point input
        slews and estimated sink slews, held between 1.15 ps and 20 ps
@@ -191,8 +200,9 @@ next rise's lead, so that Q and its sinks settle before the next rise.
 
 A chain of seven identical stages, each stage's first sink driving the next
 stage and its other sinks loaded receivers, is simulated directly from a
-ramp at the fixed-point slew and measured at the fifth stage. The windows at
-the fifth stage are placed from the emulation's settled delays. tpHL, tpLH
+ramp at the fixed-point slew and measured at the fifth stage, one transient
+an edge from the operating point, as in the emulation. The emulation's
+settled delays through the first four stages size the run. tpHL, tpLH
 and their mean to the first sink must agree with the emulated net within 1%
 or 0.5 ps, whichever is larger. ``make reference`` runs the check on a21oi_1
 A1 at fanout 4 on ``jiload_met1`` and on buf_8 at the table's last fanout on
@@ -226,10 +236,184 @@ larger. A figure past it is a finding of the bench, not a failure of the run.
      - 20 to 80% at the first sink
      - the first sink's slew
 
-``jiload reference CELL GROUP FANOUT [--length UM]`` runs one net and
-writes ``build/reference/NET.md`` and ``NET.json``. ``make reference`` runs
+Every estimate is computed at the table's length, as a wire-load estimate
+is. With ``--length`` the reference runs another length (the study runs the
+placed nets' percentile lengths), so an estimate's error then holds the error
+of the length too, which the report says. The runs of such a net are sized
+from Jiload's stage at the simulated length.
+
+``jiload reference CELL GROUP FANOUT [--length UM]`` runs one cell's nets
+and writes ``build/reference/NET.md`` and ``NET.json``. A net whose fixed
+point, chain or OpenSTA run fails carries its failure in the report, and the
+other nets go on; OpenSTA runs one process a net for that reason. ``make reference`` runs
 the fixed set (the six cells at fanout 4 on ``jiload_met1``) and the check
 nets, with the time-step check, and writes ``build/reference/reference.md``
 and ``reference.json``. A net of the fixed set that fails must be listed in
 ``signoff/pending`` as ``flow:reference:NET`` with its failure, and a listed
 net that passes must lose its row.
+
+7 Fixed set
+===========
+
+Table 4 gives the fixed set as ``jiload reference --fixed-set`` measured it
+at tree 4ca27bd on 2026-12-20 (``reports/reference.md``). Every net settled
+in three or four runs. The delay column gives each estimate's worst delay
+error against the reference (tpHL, tpLH or a mean, to the pin or the sink),
+the slew column its worst sink slew error. OpenSTA's ``report_dcalc`` agreed
+with Jiload on the project's Liberty within 0.001% on every figure.
+
+.. list-table:: Table 4. Fixed set against the reference
+   :header-rows: 1
+
+   * - Net
+     - Runs
+     - Reference tpHL / tpLH to sink (ps)
+     - Project Liberty, delay
+     - Project Liberty, slew
+     - Kit Liberty, delay
+     - Kit Liberty, slew
+   * - a21oi_1 met1 fo4
+     - 4
+     - 204.49 / 329.94
+     - +1.50%
+     - -10.25%
+     - -9.14%
+     - -18.94%
+   * - mux2_1 met1 fo4, positive
+     - 3
+     - 430.48 / 306.85
+     - +2.88%
+     - -10.45%
+     - -15.19%
+     - -35.11%
+   * - mux2_1 met1 fo4, negative
+     - 3
+     - 434.78 / 356.47
+     - +6.02%
+     - +7.51%
+     - -10.45%
+     - -26.10%
+   * - fa_1 met1 fo4, positive
+     - 3 and 3
+     - 710.67 / 460.81
+     - +2.98%
+     - +3.51%
+     - -10.24%
+     - -15.64%
+   * - fa_1 met1 fo4, negative
+     - 3
+     - 630.84 / 844.49
+     - -1.63%
+     - -10.02%
+     - -9.18%
+     - -25.18%
+   * - ebufn_2 met1 fo4
+     - 4
+     - 184.66 / 220.17
+     - +25.43%
+     - +35.68%
+     - +10.67%
+     - +3.83%
+   * - buf_8 met1 fo4
+     - 4
+     - 120.13 / 107.84
+     - -2.05%
+     - +1.49%
+     - +8.53%
+     - +18.67%
+   * - dfxtp_1 met1 fo4
+     - 3
+     - 379.24 / 399.05
+     - -0.64%
+     - +10.64%
+     - -7.20%
+     - -16.01%
+   * - buf_8 li1 fo7
+     - 4
+     - 146.03 / 147.77
+     - +2.77%
+     - +10.08%
+     - +11.93%
+     - +15.63%
+
+On the project's Liberty every delay holds the stage limit except ebufn_2's
+(+25.4%, with its sink slews up to +35.7%) and the negative group of mux2_1
+(tpLH to the pin, +6.0%), and the sink slews of six other nets break it by up
+to 10.6%. The project's ebufn_2 tables
+are indexed by the load outside the cell while OpenSTA and Jiload add Z's
+own capacitance of about 5 fF to it, which ``signoff/pending`` holds as
+``flow:liberty:ebufn_2_output_capacitance``. The kit's Liberty breaks the
+limit on a delay of every net, from -15.2% to +11.9%.
+
+The two checks against a directly simulated chain of seven stages gave the
+figures of Table 5, in the same run.
+
+.. list-table:: Table 5. Emulated net against the fifth stage of seven
+   :header-rows: 1
+
+   * - Net
+     - tpHL emulated / direct (ps)
+     - tpLH emulated / direct (ps)
+     - Mean difference (ps)
+   * - a21oi_1 met1 fo4
+     - 204.488 / 204.593
+     - 329.938 / 329.973
+     - -0.070
+   * - buf_8 li1 fo7
+     - 146.031 / 146.033
+     - 147.773 / 147.776
+     - -0.003
+
+Every settled run of the set moved by at most 0.31 times its limit when run
+again at a tenth of its step (mux2_1, positive group).
+
+8 Cost
+======
+
+``make bench`` measures the reference on two workers with no cache, for
+every studied cell at fanouts 3, 7 and 13 on ``jiload_li1``, the dearest
+layer (``build/reference/bench.md``). Table 6 gives the worker seconds of
+each cell's nets (both groups for mux2_1 and fa_1), the cost of a chain run
+(one transient an edge, or the flip-flop's train) and the ratio of the
+settled chains to their ramp runs, from ``jiload reference --bench`` at tree
+4ca27bd on 2026-12-20. The 24 nets took 542.7 worker-s in 158 transients,
+22.6 worker-s a net and 416.8 s of wall time, and every net settled in three
+or four runs with no window lengthened.
+
+.. list-table:: Table 6. Cost of the reference on jiload_li1, two workers
+   :header-rows: 1
+
+   * - Cell
+     - Fanout 3 (worker-s, a run, ratio)
+     - Fanout 7
+     - Fanout 13
+   * - a21oi_1
+     - 2.2, 0.56, 5.7
+     - 4.3, 1.07, 7.2
+     - 8.8, 2.19, 5.5
+   * - mux2_1
+     - 6.4, 0.91, 7.2
+     - 13.2, 2.20, 5.3
+     - 35.0, 5.00, 5.3
+   * - fa_1
+     - 14.9, 1.66, 5.3
+     - 45.2, 5.02, 4.8
+     - 104.5, 11.61, 5.0
+   * - ebufn_2
+     - 5.2, 1.29, 5.3
+     - 11.3, 2.83, 5.3
+     - 18.3, 4.57, 7.4
+   * - buf_8
+     - 9.7, 2.43, 6.3
+     - 23.9, 5.97, 10.0
+     - 51.3, 12.83, 7.3
+   * - dfxtp_1
+     - 28.2, 9.39, 4.4
+     - 51.4, 17.13, 4.6
+     - 109.0, 36.34, 4.8
+
+A settled chain costs 4.4 to 10 times its ramp run, because the ramp has two
+corners and a shifted edge has one every 2% of its own ramp. The fixed set
+with its seven-stage and time-step checks took 301.7 worker-s in 72
+transients (``jiload reference --fixed-set`` at tree 4ca27bd, 170.9 s on
+four workers).

@@ -546,3 +546,16 @@ def test_flip_flop_chain_settles_with_both_edges(tmp_path, project, states, wire
     # the clock reaches Q in some hundreds of picoseconds on both edges
     for edge in ("rise", "fall"):
         assert 200 * PS < last[edge]["sink"]["delay"] < 600 * PS
+
+
+def test_bench_rows_count_runs_and_transients():
+    from jiload.reference import bench
+    chains = [SimpleNamespace(runs=[SimpleNamespace(sim_seconds=2.0), SimpleNamespace(sim_seconds=4.0),
+                                    SimpleNamespace(sim_seconds=4.0)], transients=6, sim_seconds=10.0)]
+    item = SimpleNamespace(net=SimpleNamespace(name="n", cell="buf_8", fanout=3, length=24.6),
+                           failed=False, chains=chains)
+    row, = bench.rows([item])
+    # 10 s over 6 transients and 3 runs, against a ramp run of 2 s
+    assert row["per_transient"] == pytest.approx(10 / 6)
+    assert row["per_run"] == pytest.approx(10 / 3)
+    assert row["ratio"] == pytest.approx(5.0)

@@ -16,7 +16,9 @@ def rows(runs):
                  "sim_seconds": sum(chain.sim_seconds for chain in run.chains)}
         ramp = sum(chain.runs[0].sim_seconds for chain in run.chains if chain.runs)
         count = sum(entry["runs"])
-        entry["per_run"] = entry["sim_seconds"] / entry["transients"] if entry["transients"] else None
+        entry["per_transient"] = (entry["sim_seconds"] / entry["transients"]
+                                  if entry["transients"] else None)
+        entry["per_run"] = entry["sim_seconds"] / count if count else None
         entry["ramp_seconds"] = ramp
         entry["ratio"] = entry["sim_seconds"] / ramp if ramp > 0 else None
         entry["settled_runs"] = count
@@ -31,19 +33,22 @@ def markdown(runs, stats, run_text, workers):
              f"{stats.sim_seconds:.1f} worker-s of simulation, {stats.wall_seconds:.1f} s wall.",
              "",
              "Every studied cell was run at each fanout on its layer, chain runs only (no "
-             "time-step check and no seven-stage chain). A chain's cost includes every run made "
+             "time-step check and no seven-stage chain). A chain run is one transient an edge, "
+             "or the flip-flop's one clock train, and its cost includes every transient made "
              "again with a longer window. The ratio is the net's whole cost over its ramp runs "
              "alone, one a chain.", "",
-             "| net | length (um) | runs a chain | transients | worker-s | worker-s a run | "
-             "ramp runs worker-s | ratio |", "|---|---|---|---|---|---|---|---|"]
+             "| net | length (um) | runs a chain | transients | worker-s | worker-s a transient | "
+             "worker-s a chain run | ramp runs worker-s | ratio |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for entry in table:
         if entry["failed"]:
             reasons = "; ".join(next(run for run in runs if run.net.name == entry["net"]).failures())
-            lines.append(f"| {entry['net']} | {entry['length']:.2f} | failed: {reasons} | | | | | |")
+            lines.append(f"| {entry['net']} | {entry['length']:.2f} | failed: {reasons} | | | | | | |")
             continue
         lines.append(f"| {entry['net']} | {entry['length']:.2f} | "
                      f"{'/'.join(str(count) for count in entry['runs'])} | {entry['transients']} | "
-                     f"{entry['sim_seconds']:.2f} | {entry['per_run']:.2f} | "
+                     f"{entry['sim_seconds']:.2f} | {entry['per_transient']:.2f} | "
+                     f"{entry['per_run']:.2f} | "
                      f"{entry['ramp_seconds']:.2f} | {entry['ratio']:.2f} |")
     done = [entry for entry in table if not entry["failed"]]
     if done:

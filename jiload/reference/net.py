@@ -78,6 +78,14 @@ class Net:
         return text
 
     @property
+    def stem(self):
+        """The name shared by the two groups of a non-unate arc."""
+        text = f"{self.cell}_{self.layer}_fo{self.fanout}"
+        if self.length != self.table_length:
+            text += f"_{self.length:g}um"
+        return text
+
+    @property
     def side_pins(self):
         return tuple(pin for pin in self.inputs if pin != self.related_pin)
 

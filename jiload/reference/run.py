@@ -652,9 +652,9 @@ def run(args):
         return 0 if not any(run.failed for run in runs) else 1
 
     text = markdown(runs, stats, name, jobs)
-    name = "reference" if args.fixed_set else runs[0].net.name
-    (out / f"{name}.md").write_text(text)
-    (out / f"{name}.json").write_text(json.dumps(json_of(runs, stats), indent=1) + "\n")
+    stem = "reference" if args.fixed_set else runs[0].net.stem
+    (out / f"{stem}.md").write_text(text)
+    (out / f"{stem}.json").write_text(json.dumps(json_of(runs, stats), indent=1) + "\n")
     print(text)
 
     status = 0
