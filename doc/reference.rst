@@ -412,8 +412,9 @@ or four runs with no window lengthened.
      - 51.4, 17.13, 4.6
      - 109.0, 36.34, 4.8
 
-A settled chain costs 4.4 to 10 times its ramp run, because the ramp has two
-corners and a shifted edge has one every 2% of its own ramp. The fixed set
+A settled chain costs 4.4 to 10 times its ramp run. It takes three or four
+runs, and those after the ramp take longer than the ramp, their inputs
+holding a corner every 2% of the edge's own ramp where the ramp has two. The fixed set
 with its seven-stage and time-step checks took 301.7 worker-s in 72
 transients (``jiload reference --fixed-set`` at tree 4ca27bd, 170.9 s on
 four workers).
