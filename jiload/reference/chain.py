@@ -55,16 +55,16 @@ def opposite(edge):
     return "fall" if edge == "rise" else "rise"
 
 
-def settle_limit(previous, current):
-    """Largest change between two runs' delays that counts as settled."""
-    return max(SETTLE_FLOOR, SETTLE_SHARE * abs(current))
+def settle_limit(delay):
+    """Largest change from the run before that counts as settled, for a run's delay."""
+    return max(SETTLE_FLOOR, SETTLE_SHARE * abs(delay))
 
 
 def has_settled(previous, current):
     """True when every edge's delay moved by no more than its limit; both map edge to delay."""
     if set(previous) != set(current):
         raise ChainError(f"runs measured edges {sorted(previous)} and then {sorted(current)}")
-    return all(abs(current[edge] - previous[edge]) <= settle_limit(previous[edge], current[edge])
+    return all(abs(current[edge] - previous[edge]) <= settle_limit(current[edge])
                for edge in current)
 
 
@@ -188,7 +188,7 @@ class Run:
     """Figures of one run, by output edge: delay and slew at the driver pin and sink."""
     number:   int
     figures:  dict
-    windows:  int = 1       # how many times the window was sized before it held the edges
+    windows:  int = 1       # spans in force: 1 as sized, 2 once doubled, and so on
     sim_seconds: float = 0.0
 
 

@@ -90,8 +90,7 @@ class NetRun:
 
     @property
     def failed(self):
-        return bool(self.errors) or any(chain.error for chain in self.chains) or \
-            any("error" in record for record in self.steps.values())
+        return bool(self.failures())
 
     def failures(self):
         found = list(self.errors)
