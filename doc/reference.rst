@@ -101,9 +101,8 @@ Jiload's estimate on both Liberty files and OpenSTA's run. A cell missing
 from the project's Liberty is estimated on the kit's Liberty only, and the
 report says so.
 
-OpenSTA runs one process per wire_load group, with each net's input port
-given its rising and falling fixed-point slews by ``set_input_transition``
-and no clock. The run fails unless OpenSTA holds those slews at the driver's
+OpenSTA runs one process a net, with the net's input port given its rising
+and falling fixed-point slews by ``set_input_transition`` and no clock. The run fails unless OpenSTA holds those slews at the driver's
 input pin and ``report_dcalc`` looks every table of the arc up at the slew of
 its own input edge (DR-18). With a clock defined on the port, dfxtp_1's CLK
 to Q is looked up at the clock's slew, and the run fails.
@@ -117,15 +116,10 @@ input is a straight ramp at the fixed-point slew, 0 to 100% in slew / 0.6.
 After each run, the first sink's waveform of each edge is shifted left by
 that run's delay to the first sink and clipped to 0 and VDD, and becomes the
 input edge of the next run through an ``alter`` of the driver input's PWL
-source in the same ngspice session. Each edge of a run is a transient of its
-own, started from the operating point with the input at the rail the edge
-leaves, as the characteriser's points are. An edge that followed the other
-within a few sink slews depended on how long the cell had rested: a21oi_1's
-tpLH at fanout 4 on ``jiload_met1`` rose by 2.4 ps as the rest before it went
-from 5 to 40 sink slews. The edge starts at the last sample
-before its 50% point that lies within 0.5% of VDD of the rail it leaves, and
-ends at the first sample after its last 50% crossing that lies within 0.5%
-of the rail it reaches. Both ends are set to their rails exactly, so each
+source in the same ngspice session. The sink's edge starts at the last
+sample before its 50% point that lies within 0.5% of VDD of the rail it
+leaves, and ends at the first sample after its last 50% crossing that lies
+within 0.5% of the rail it reaches. Both ends are set to their rails exactly, so each
 input rests at 0 V or VDD before and after its edge. The edge is then
 resampled on a uniform grid at 2% of its own 0 to 100% time, and never finer
 than the run's time step. Every PWL corner is a breakpoint of the
@@ -133,6 +127,13 @@ simulator, so with the samples kept whole each run's corners reappear among
 the next run's samples: the runs of a21oi_1 on ``jiload_li1`` at fanout 3
 grew from 0.35 s to 9.7 s by the fourth, and with the grid they stayed near
 0.7 s with delays within 0.03 ps of the whole samples.
+
+Each edge of a run is a transient of its own, started from the operating
+point with the input at the rail the edge leaves, as the characteriser's
+points are. In a probe of the review, an edge that followed the other edge
+within a few sink slews depended on how long the cell had rested: a21oi_1's
+tpLH at fanout 4 on ``jiload_met1`` rose by 2.4 ps as the rest before it
+went from 5 to 40 sink slews.
 
 ngspice's shared library cuts a command at 1024 bytes without a message,
 which holds some 25 corners of a PWL written out in an ``alter``. The corners
@@ -147,7 +148,7 @@ given a value. For an inverting arc the falling sink of a run feeds the next
 run's falling input, which makes the rising output. Table 2 gives the
 settings of a transient.
 
-.. list-table:: Table 2. Settings of a chain run
+.. list-table:: Table 2. Settings of a chain transient
    :header-rows: 1
 
    * - Setting
@@ -171,11 +172,13 @@ settings of a transient.
      - the library's thresholds, 50% for delay and 20 to 80% for slew, at the
        driver pin and the first sink
 
-The time step was set from runs of the fixed set at a tenth of the step, in
-which the sink slews moved by up to 5.3 times their limit (0.1% or 0.1 ps)
-at 11% of the ramp (mux2_1), 1.0 times at 4% (fa_1) and 0.30 times at 2%.
-Every ``make reference`` runs each settled run again at a tenth of its step,
-and a figure that moves past its limit fails the net.
+The share of the ramp was chosen from probes of the fixed set, made before
+each edge had a transient of its own, that ran each settled run again at a
+tenth of the step. The sink slews moved by up to 5.3 times their limit (0.1%
+or 0.1 ps) at 11% of the ramp (mux2_1), 1.0 times at 4% (fa_1) and 0.30
+times at 2%. Every ``make reference`` makes the same check, and a figure
+that moves past its limit fails the net. In the run of section 7 the worst
+was 0.31 times the limit.
 
 4 Flip-flop
 ===========
@@ -245,8 +248,8 @@ from Jiload's stage at the simulated length.
 ``jiload reference CELL GROUP FANOUT [--length UM]`` runs one cell's nets
 and writes ``build/reference/NET.md`` and ``NET.json``. A net whose fixed
 point, chain or OpenSTA run fails carries its failure in the report, and the
-other nets go on; OpenSTA runs one process a net for that reason. ``make reference`` runs
-the fixed set (the six cells at fanout 4 on ``jiload_met1``) and the check
+other nets go on. OpenSTA runs one process a net so that a failure stays with
+its net. ``make reference`` runs the fixed set (the six cells at fanout 4 on ``jiload_met1``) and the check
 nets, with the time-step check, and writes ``build/reference/reference.md``
 and ``reference.json``. A net of the fixed set that fails must be listed in
 ``signoff/pending`` as ``flow:reference:NET`` with its failure, and a listed

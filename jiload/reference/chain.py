@@ -30,9 +30,9 @@ SINK_BAND = 0.005
 SPAN_SLEWS = 5.0
 LENGTHENINGS = 3
 
-# Largest time step, as a share of the 0 to 100% time of the net's fastest edge. In runs
-# of the fixed set at a tenth of the step, the sink slews moved by up to 5.3 times their
-# limit at 0.11 (mux2_1), 1.0 times at 0.04 (fa_1) and 0.30 times at 0.02.
+# Largest time step, as a share of the 0 to 100% time of the net's fastest edge. In
+# probes of the fixed set run again at a tenth of the step, the sink slews moved by up to
+# 5.3 times their limit at 0.11 (mux2_1), 1.0 times at 0.04 (fa_1) and 0.30 times at 0.02.
 STEP_RAMP_SHARE = 0.02
 
 # rest before the first input edge, so that the operating point is met at rest
