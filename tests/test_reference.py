@@ -424,28 +424,44 @@ def test_step_rows_refuse_a_missing_figure():
     assert max(row["share"] for row in rows) == 0.0
 
 
-def test_step_check_past_its_limit_fails():
-    coarse = {"rise": {"driver": {"delay": 100 * PS, "slew": 50 * PS},
-                       "sink": {"delay": 100 * PS, "slew": 50 * PS}}}
-    fine = json.loads(json.dumps(coarse))
-    fine["rise"]["sink"]["slew"] = 50.2 * PS
+def step_check_of(coarse, fine, monkeypatch):
+    """The record of a step check whose fine run gives fine, with no simulator."""
     item = SimpleNamespace(settled=True,
                            plans={"rise": {"windows": [{"sink_direction": "rise", "edge": "rise"}]}},
-                           step=2 * PS,
-                           runs=[SimpleNamespace(figures=coarse)], net=None, edges=("rise",),
-                           name="stub")
+                           step=2 * PS, runs=[SimpleNamespace(figures=coarse)], net=None,
+                           edges=("rise",), name="stub")
+    monkeypatch.setattr(chain, "run_point", lambda *arguments, **options: "point")
     record = {}
     job = check.step_job(item, "deck", record)
-    original = chain.run_point
-    try:
-        chain.run_point = lambda *arguments, **options: "point"
-        next(job)
-        with pytest.raises(StopIteration):
-            job.send([pool.Outcome(None, result={"edges": [dict(fine["rise"], short=False)]})])
-    finally:
-        chain.run_point = original
+    next(job)
+    with pytest.raises(StopIteration):
+        job.send([pool.Outcome(None, result={"edges": [dict(fine["rise"], short=False)]})])
+    return record
+
+
+def coarse_figures():
+    return {"rise": {"driver": {"delay": 100 * PS, "slew": 50 * PS},
+                     "sink": {"delay": 100 * PS, "slew": 50 * PS}}}
+
+
+def test_step_check_past_its_limit_fails(monkeypatch):
+    fine = coarse_figures()
+    fine["rise"]["sink"]["slew"] = 50.2 * PS
+    record = step_check_of(coarse_figures(), fine, monkeypatch)
     assert record["worst"] == pytest.approx(2.0)
     assert "sink slew moves" in record["error"]
+
+
+@pytest.mark.parametrize("driver_slew, sink_slew, named", [
+    (50.3, 50.2, "driver"), (50.2, 50.3, "sink")])
+def test_step_check_names_the_larger_move(driver_slew, sink_slew, named, monkeypatch):
+    fine = coarse_figures()
+    fine["rise"]["driver"]["slew"] = driver_slew * PS
+    fine["rise"]["sink"]["slew"] = sink_slew * PS
+    record = step_check_of(coarse_figures(), fine, monkeypatch)
+    # 0.3 ps is three times the 0.1 ps limit, 0.2 ps twice it
+    assert record["worst"] == pytest.approx(3.0)
+    assert f"rise {named} slew moves" in record["error"]
 
 
 # ---------------------------------------------------------------------------
@@ -560,29 +576,3 @@ def test_bench_rows_count_runs_and_transients():
     assert row["per_run"] == pytest.approx(10 / 3)
     assert row["ratio"] == pytest.approx(5.0)
 
-
-@pytest.mark.parametrize("driver_slew, sink_slew, named", [
-    (50.3, 50.2, "driver slew"), (50.2, 50.3, "sink slew")])
-def test_step_check_names_the_larger_move(driver_slew, sink_slew, named):
-    coarse = {"rise": {"driver": {"delay": 100 * PS, "slew": 50 * PS},
-                       "sink": {"delay": 100 * PS, "slew": 50 * PS}}}
-    fine = json.loads(json.dumps(coarse))
-    fine["rise"]["driver"]["slew"] = driver_slew * PS
-    fine["rise"]["sink"]["slew"] = sink_slew * PS
-    item = SimpleNamespace(settled=True,
-                           plans={"rise": {"windows": [{"sink_direction": "rise", "edge": "rise"}]}},
-                           step=2 * PS, runs=[SimpleNamespace(figures=coarse)], net=None,
-                           edges=("rise",), name="stub")
-    record = {}
-    job = check.step_job(item, "deck", record)
-    original = chain.run_point
-    try:
-        chain.run_point = lambda *arguments, **options: "point"
-        next(job)
-        with pytest.raises(StopIteration):
-            job.send([pool.Outcome(None, result={"edges": [dict(fine["rise"], short=False)]})])
-    finally:
-        chain.run_point = original
-    # 0.3 ps is three times the 0.1 ps limit, 0.2 ps twice it
-    assert record["worst"] == pytest.approx(3.0)
-    assert f"rise {named.split()[0]} slew moves" in record["error"]
