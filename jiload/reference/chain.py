@@ -244,22 +244,27 @@ def run_point(net, plan, step, stop_edge, tag):
                       stop_when=f"time gt {plan['last']:.6g} when {condition}")
 
 
-def edge_plan(net, output_edge, profile, guide, factor):
+def edge_plan(net, output_edge, profile, guide, factor, arrival=0.0, spans=1.0, nodes=None):
     """One measured edge of a combinational chain, in a transient of its own.
 
     Each edge starts from the operating point with the input at the rail it leaves,
     because an edge that follows another within a few slews depends on how long the
     cell has rested: a21oi_1's tpLH at fanout 4 on met1 rose by 2.4 ps as the rest
-    before it went from 5 to 40 sink slews.
+    before it went from 5 to 40 sink slews. For a stage further down a chain (nodes)
+    the edge arrives later by arrival, and the run lasts spans of its span after that.
     """
     moment = LEAD + profile.lead
-    stop = moment + guide.span(output_edge, factor)
+    at = moment + arrival
+    stop = at + spans * guide.span(output_edge, factor)
     window = {"from": LEAD, "to": stop, "source_direction": profile.direction,
-              "sink_direction": output_edge, "edge": output_edge, "at": moment}
+              "sink_direction": output_edge, "edge": output_edge, "at": at}
     alters = state_alters(net, net.edge(output_edge).state)
     alters += deck_module.vector_pwl_alters(net.related_pin,
                                             corners([(moment, profile)], profile.levels[0]))
-    return {"alters": alters, "windows": [window], "stop": stop, "last": moment}
+    plan = {"alters": alters, "windows": [window], "stop": stop, "last": at}
+    if nodes is not None:
+        plan["nodes"] = nodes
+    return plan
 
 
 def clocked_plan(net, profiles, guide, factor):
@@ -305,13 +310,13 @@ def clocked_plan(net, profiles, guide, factor):
 
 def first_profiles(net, chain_edges, guide):
     """Straight ramps at the fixed-point slews, keyed by the output edge they make."""
+    if net.edge_triggered:
+        return {"rise": ramp_profile("rise", guide.input_slew["rise"], net.vdd),
+                "fall": ramp_profile("fall", guide.input_slew["rise"], net.vdd)}
     profiles = {}
     for output_edge in chain_edges:
         input_edge = net.edge(output_edge).input_edge
         profiles[output_edge] = ramp_profile(input_edge, guide.input_slew[input_edge], net.vdd)
-    if net.edge_triggered:
-        profiles = {"rise": ramp_profile("rise", guide.input_slew["rise"], net.vdd),
-                    "fall": ramp_profile("fall", guide.input_slew["rise"], net.vdd)}
     return profiles
 
 
@@ -329,20 +334,16 @@ def next_profiles(net, measured, step):
         spacing = max(step, STEP_RAMP_SHARE * deck_module.ramp_time(figures["sink"]["slew"]))
         profile = shift_and_clip(times, levels, figures["sink"]["delay"], window["at"], edge,
                                  net.vdd, spacing=spacing)
-        if net.edge_triggered:
-            profiles[edge] = profile
-        elif net.sense == "negative_unate":
-            profiles[opposite(edge)] = profile
-        else:
-            profiles[edge] = profile
+        # an inverting stage turns the sink's edge into the other output edge
+        profiles[opposite(edge) if net.sense == "negative_unate" else edge] = profile
     return profiles
 
 
-def plans_for(net, keys, profiles, guide, factors):
-    """The transient of each key: one a measured edge, or the flip-flop's whole train."""
+def plan_for(net, key, profiles, guide, factor):
+    """The transient of a key: a measured edge, or the flip-flop's whole train."""
     if net.edge_triggered:
-        return {key: clocked_plan(net, profiles, guide, factors[key]) for key in keys}
-    return {key: edge_plan(net, key, profiles[key], guide, factors[key]) for key in keys}
+        return clocked_plan(net, profiles, guide, factor)
+    return edge_plan(net, key, profiles[key], guide, factor)
 
 
 def measure_runs(name, net, deck, step, keys, plan_of, factors, lengthenings, record):
@@ -409,7 +410,7 @@ def chain_job(chain, deck, guide, runs=RUNS, lengthenings=LENGTHENINGS):
         record = {}
         found = yield from measure_runs(
             f"{chain.name} run {number}", net, deck, step, keys,
-            lambda key: plans_for(net, [key], profiles, guide, factors)[key], factors,
+            lambda key: plan_for(net, key, profiles, guide, factors[key]), factors,
             lengthenings, record)
         chain.transients += record.get("transients", 0)
         chain.sim_seconds += record.get("sim_seconds", 0.0)

@@ -5,7 +5,6 @@
 import math
 from dataclasses import dataclass, field
 
-from jiload.characterize import deck as deck_module
 from jiload.characterize import step_check
 from jiload.reference import chain as chain_module
 from jiload.reference import net as net_module
@@ -88,28 +87,20 @@ def stage_edges(net, input_edge, count):
 
 
 def direct_plan(direct, output_edge, profile, guide, delays, factor):
-    """A ramp into the first stage for one edge, in a transient of its own, measured at
-    the measured stage.
+    """A ramp into the first stage for one edge, in a transient of its own from the
+    operating point as in the emulation, measured at the measured stage.
 
-    Each edge starts from the operating point, as each edge of the emulated chain does.
     The run may stop once the edge has had the emulation's delays through the stages
     before the measured one and then two spans.
     """
     net = direct.chain.net
-    before = direct.measured - 1
-    arrival = sum(delays[edge] for edge in stage_edges(net, profile.direction, before))
-    moment = chain_module.LEAD + profile.lead
-    stop = moment + arrival + 2.0 * guide.span(output_edge, factor)
-    window = {"from": chain_module.LEAD, "to": stop, "source_direction": profile.direction,
-              "sink_direction": output_edge, "edge": output_edge, "at": moment + arrival}
-    alters = chain_module.state_alters(net, net.edge(output_edge).state)
-    alters += deck_module.vector_pwl_alters(
-        net.related_pin, chain_module.corners([(moment, profile)], profile.levels[0]))
+    arrival = sum(delays[edge] for edge in stage_edges(net, profile.direction,
+                                                       direct.measured - 1))
     nodes = {"source": net_module.input_node(net, direct.measured),
              "driver": net_module.driver_node(direct.measured),
              "sink": net_module.sink_node(direct.measured, 1)}
-    return {"alters": alters, "windows": [window], "stop": stop, "last": moment + arrival,
-            "nodes": nodes}
+    return chain_module.edge_plan(net, output_edge, profile, guide, factor, arrival=arrival,
+                                  spans=2.0, nodes=nodes)
 
 
 def direct_job(direct, deck, guide, lengthenings=chain_module.LENGTHENINGS):

@@ -50,12 +50,13 @@ def slew_settled(previous, current):
 def stages_at(calculator, net, slews):
     """Stage of each output edge, each at the slew of the input edge that makes it."""
     stages = {}
+    sense = calculator_sense(calculator, net)
     for edge in net.edges:
         slew = slews["rise"] if net.edge_triggered else slews[edge.input_edge]
         try:
             found = calculator.arc(kit.full_name(net.cell), net.pin, net.related_pin, slew,
-                                   net.fanout, sense=calculator_sense(calculator, net),
-                                   timing_type=net.timing_type, edges=(edge.output_edge,))
+                                   net.fanout, sense=sense, timing_type=net.timing_type,
+                                   edges=(edge.output_edge,))
         except (StageError, ValueError, ArithmeticError) as error:
             raise EstimateError(f"{net.name}: {calculator.label}: {error}") from None
         stages[edge.output_edge] = found[edge.output_edge]

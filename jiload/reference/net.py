@@ -110,8 +110,8 @@ class Net:
             return [("rise", "fall")]
         if self.sense == "negative_unate":
             raise NetError(f"{self.name}: the inverting arc {self.related_pin} to {self.pin} has "
-                           f"its edges in different side states ({_state_text(rise.state)} and "
-                           f"{_state_text(fall.state)}), which one chain cannot hold")
+                           f"its edges in different side states ({state_text(rise.state)} and "
+                           f"{state_text(fall.state)}), which one chain cannot hold")
         return [("rise",), ("fall",)]
 
     @property
@@ -127,7 +127,7 @@ class Net:
         return self.capacitance * self.length + self.fanout * self.receiver_load
 
 
-def _state_text(state):
+def state_text(state):
     return ", ".join(f"{pin}={level}" for pin, level in state) or "none"
 
 

@@ -377,9 +377,9 @@ def run_name(command):
     return f"`{command}` on {date.today().isoformat()}, tree {commit}"
 
 
-def state_text(net, edges):
+def chain_state_text(net, edges):
     states = {net.edge(edge).state for edge in edges}
-    return "; ".join(net_module._state_text(state) for state in sorted(states))
+    return "; ".join(net_module.state_text(state) for state in sorted(states))
 
 
 def net_heading(run):
@@ -398,13 +398,13 @@ def chain_lines(run):
              "|---|---|---|---|---|"]
     for chain in run.chains:
         if not chain.settled:
-            lines.append(f"| {'+'.join(chain.edges)} | {state_text(run.net, chain.edges)} | "
+            lines.append(f"| {'+'.join(chain.edges)} | {chain_state_text(run.net, chain.edges)} | "
                          f"failed | | |")
             continue
         moved = changes(chain)
         delay = ", ".join(f"{edge} {ps(moved[edge]['delay'], 3)} ps" for edge in chain.edges)
         slew = ", ".join(f"{edge} {ps(moved[edge]['slew'], 3)} ps" for edge in chain.edges)
-        lines.append(f"| {'+'.join(chain.edges)} | {state_text(run.net, chain.edges)} | "
+        lines.append(f"| {'+'.join(chain.edges)} | {chain_state_text(run.net, chain.edges)} | "
                      f"{len(chain.runs)} | {delay} | {slew} |")
     return lines
 

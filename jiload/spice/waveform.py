@@ -2,6 +2,7 @@
 # waveform.py  Edges and sink samples of a chain run
 # ---------------------------------------------------------------------------
 
+import functools
 import hashlib
 from pathlib import Path
 
@@ -63,6 +64,7 @@ def chain_edges(vector, options):
     return {"edges": edges}
 
 
+@functools.cache
 def digest():
     """SHA-256 of this file, which chain points carry so that their cached results follow it."""
     return hashlib.sha256(Path(__file__).read_bytes()).hexdigest()[:16]
